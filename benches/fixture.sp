@@ -1,0 +1,39 @@
+* ==============================================================================
+* fixture.sp              Sensor, stray, pads and sources around ancvcx
+* ==============================================================================
+* The including deck sets x, cp and ramp (0 for a supply that is already up).
+
+.include ../circuit/ancvcx.sp
+.include ../circuit/bias.sp
+.include ../circuit/clkbuf.sp
+.include ../circuit/excite.sp
+.include ../circuit/vcii.sp
+.include ../circuit/integrator.sp
+.include ../circuit/servo.sp
+.include ../circuit/outcore.sp
+
+.param cbl = 10p
+
+* supply
+VAVDD  AVDD 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
+
+* differential sensor, stray and pads
+CS1    EXC  CIN1 {cbl*(1 + x)}
+CS2    EXC  CIN2 {cbl*(1 - x)}
+CSP    EXC  0    {max(cp, 1e-18)}
+CPD1   CIN1 0    2p
+CPD2   CIN2 0    2p
+CPDE   EXC  0    2p
+
+* reference current, 10 MOhm source resistance
+IIREF  0    IREF 10u
+RIREF  IREF 0    10meg
+
+* clock, 200 kHz with 5 ns edges through 200 Ohm
+VCLK   clks 0    pulse(0 {vdd} 0 5n 5n 2.495u 5u)
+RCLK   clks CLK  200
+
+* output load
+CL     VOUT 0    5p
+
+XDUT   AVDD 0 IREF CLK EXC CIN1 CIN2 VOUT ancvcx
