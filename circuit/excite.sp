@@ -1,0 +1,52 @@
+* ==============================================================================
+* excite.sp               Steered square-wave current source
+* ==============================================================================
+
+.subckt excite AVDD AVSS OUT IIN PH PHB NB NC PB PC
+
+* ------------------------------------------------------------------------------
+* Input diode and copies
+* ------------------------------------------------------------------------------
+
+* wide-swing PMOS diode
+* Four bus units (20 uA) cover the 8 to 23 uA range of IIN.
+XMD   di   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u
+XMDC  IIN  PC   di    AVDD sg13_hv_pmos w=32u  l=1u
+
+* PMOS copy for the sink side
+XMM   mi   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u
+XMMC  nd   PC   mi    AVDD sg13_hv_pmos w=32u  l=1u
+
+* wide-swing NMOS diode
+XMND  ni   nd   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
+XMNDC nd   NC   ni    AVSS sg13_hv_nmos w=16u  l=1u
+
+* ------------------------------------------------------------------------------
+* Source, steered
+* ------------------------------------------------------------------------------
+
+XMS   si   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u
+XMSC  ps   PC   si    AVDD sg13_hv_pmos w=32u  l=1u
+
+* OUT while PH is high, AVSS otherwise
+XMSO  OUT  PHB  ps    AVDD sg13_hv_pmos w=8u   l=0.5u
+XMSD  AVSS PH   ps    AVDD sg13_hv_pmos w=8u   l=0.5u
+
+* ------------------------------------------------------------------------------
+* Sink, steered
+* ------------------------------------------------------------------------------
+
+XMK   ki   nd   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
+XMKC  ns   NC   ki    AVSS sg13_hv_nmos w=16u  l=1u
+
+* OUT while PH is low, AVDD otherwise
+XMKO  OUT  PHB  ns    AVSS sg13_hv_nmos w=4u   l=0.5u
+XMKD  AVDD PH   ns    AVSS sg13_hv_nmos w=4u   l=0.5u
+
+* wire loads
+Cw_ps ps   AVSS 5f
+Cw_ns ns   AVSS 5f
+Cw_nd nd   AVSS 5f
+Cw_in IIN  AVSS 10f
+
+.ends excite
