@@ -14,6 +14,14 @@
 
 .param cbl = 10p
 
+* settled state of the loop, so that a run of 50 us is enough
+* The plate triangle spans 1.25 V for every Cp once I1 + I2 = 2Iref, so it
+* starts a high half at VMID - 0.625 V. A power-up run starts from zero.
+.param ic_cint = {vdd - 1.45 + 0.02*cp/1p}
+.ic v(xdut.xint.cint)={ramp > 0 ? 0 : ic_cint}
+.ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.625}
+.ic v(xdut.vmid)={ramp > 0 ? 0 : vdd/2}
+
 * supply
 VAVDD  AVDD 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
 

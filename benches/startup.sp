@@ -1,0 +1,34 @@
+* ==============================================================================
+* startup.sp              Power-up of the compensation loop
+* ==============================================================================
+* Each Cp gets a settled reference run from the .ic state, then a run from
+* zero with a 10 us supply ramp. The post measures against the reference, so
+* a loop that never starts cannot pass on its own final value.
+
+.param x = 0.9 cp = 10p ramp = 0
+.include fixture.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+
+foreach case 10 0
+  alterparam cp = {$case}p
+  alterparam ramp = 0
+  reset
+  tran 20n 50u
+  meas tran high avg v(vout) from=46.5u to=47.5u
+  meas tran low  avg v(vout) from=49u   to=50u
+  let amp = (high - low)/2
+  echo "$&amp" > startup_cp{$case}.ref
+  destroy all
+
+  alterparam ramp = 10u
+  reset
+  tran 20n 150u
+  wrdata startup_cp{$case}.dat v(vout)
+  destroy all
+end
+.endc
+.end
