@@ -27,7 +27,7 @@ SLEAVE mid   cstep leave 0 swleave on
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 20n 110u
+tran 20n 110u 0 200n
 wrdata cpstep.dat v(vout)
 echo "20e-6 60e-6" > cpstep.times
 .endc

@@ -17,10 +17,16 @@
 * settled state of the loop, so that a run of 50 us is enough
 * The plate triangle spans 1.25 V for every Cp once I1 + I2 = 2Iref, so it
 * starts a high half at VMID - 0.625 V. A power-up run starts from zero.
-.param ic_cint = {vdd - 1.45 + 0.02*cp/1p}
+.param ic_cint = {vdd - 1.10 - 0.0185*cp/1p}
 .ic v(xdut.xint.cint)={ramp > 0 ? 0 : ic_cint}
-.ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.625}
+.ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.6}
 .ic v(xdut.vmid)={ramp > 0 ? 0 : vdd/2}
+
+* The servo's integrator starts balanced, at its 0.4 V shifted reference.
+* Left free, the operating point with EXC held low would wind it to a rail.
+.ic v(xdut.xservo.zi)={ramp > 0 ? 0 : vdd/2 - 0.42}
+.ic v(xdut.xservo.zc)={ramp > 0 ? 0 : vdd/2 - 0.42}
+.ic v(xdut.xservo.zf)={ramp > 0 ? 0 : vdd/2 - 0.42}
 
 * supply
 VAVDD  AVDD 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})

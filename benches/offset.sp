@@ -7,7 +7,7 @@
 
 .control
 save v(vout)
-tran 20n 50u
+tran 20n 50u 0 200n
 meas tran high avg v(vout) from=46.5u to=47.5u
 meas tran low  avg v(vout) from=49u   to=50u
 let amp = 1000*(high - low)/2

@@ -7,7 +7,7 @@
 
 .control
 save i(vavdd)
-tran 20n 30u
+tran 20n 30u 0 200n
 meas tran iavg avg i(vavdd) from=25u to=30u
 let idd = -1000*iavg
 echo "idd_ma = $&idd"

@@ -10,23 +10,24 @@
 
 * wide-swing PMOS diode
 * Four bus units (20 uA) cover the 8 to 23 uA range of IIN.
-XMD   di   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u
-XMDC  IIN  PC   di    AVDD sg13_hv_pmos w=32u  l=1u
+XMD   di   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u ng=4
+XMDC  IIN  PC   di    AVDD sg13_hv_pmos w=32u  l=1u ng=4
 
-* PMOS copy for the sink side
-XMM   mi   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u
-XMMC  nd   PC   mi    AVDD sg13_hv_pmos w=32u  l=1u
+* quarter-scale copy for the sink side
+XMM   mi   IIN  AVDD  AVDD sg13_hv_pmos w=8u   l=2u
+XMMC  nd   PC   mi    AVDD sg13_hv_pmos w=8u   l=1u
 
-* wide-swing NMOS diode
-XMND  ni   nd   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
-XMNDC nd   NC   ni    AVSS sg13_hv_nmos w=16u  l=1u
+* wide-swing NMOS diode, one quarter of the sink
+* Long cascodes, because the l=1u bus cascode left the sink at 20 MOhm.
+XMND  ni   nd   AVSS  AVSS sg13_hv_nmos w=6u   l=2u
+XMNDC nd   NC   ni    AVSS sg13_hv_nmos w=12u  l=2u
 
 * ------------------------------------------------------------------------------
 * Source, steered
 * ------------------------------------------------------------------------------
 
-XMS   si   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u
-XMSC  ps   PC   si    AVDD sg13_hv_pmos w=32u  l=1u
+XMS   si   IIN  AVDD  AVDD sg13_hv_pmos w=32u  l=2u ng=4
+XMSC  ps   PC   si    AVDD sg13_hv_pmos w=32u  l=1u ng=4
 
 * OUT while PH is high, AVSS otherwise
 XMSO  OUT  PHB  ps    AVDD sg13_hv_pmos w=8u   l=0.5u
@@ -36,8 +37,8 @@ XMSD  AVSS PH   ps    AVDD sg13_hv_pmos w=8u   l=0.5u
 * Sink, steered
 * ------------------------------------------------------------------------------
 
-XMK   ki   nd   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
-XMKC  ns   NC   ki    AVSS sg13_hv_nmos w=16u  l=1u
+XMK   ki   nd   AVSS  AVSS sg13_hv_nmos w=24u  l=2u ng=4
+XMKC  ns   NC   ki    AVSS sg13_hv_nmos w=48u  l=2u ng=4
 
 * OUT while PH is low, AVDD otherwise
 XMKO  OUT  PHB  ns    AVSS sg13_hv_nmos w=4u   l=0.5u

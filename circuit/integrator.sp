@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 
 * The shared NC and PC leave under 0.3 V on the long matched devices, so
-* local gates give them about 0.45 V (nmos) and 0.6 V (pmos).
+* local gates give them about 0.4 V (nmos) and 0.45 V (pmos).
 XMNX  ncx  ncx  AVSS  AVSS sg13_hv_nmos w=1u   l=5u
 XMNXP ncx  PB   AVDD  AVDD sg13_hv_pmos w=4u   l=2u
-XMPX  pcx  pcx  AVDD  AVDD sg13_hv_pmos w=1u   l=5u
+XMPX  pcx  pcx  AVDD  AVDD sg13_hv_pmos w=2u   l=5u
 XMPXN pcx  NB   AVSS  AVSS sg13_hv_nmos w=2u   l=2u
 
 * ------------------------------------------------------------------------------
@@ -48,6 +48,8 @@ XMD   pd   ymir AVDD  AVDD sg13_hv_pmos w=180u l=6u
 * Inverting leg, -beta6*Iy
 * ------------------------------------------------------------------------------
 
+* Each leg cancels its own bias share, because a share left to cancel over
+* the period would ramp CINT by 0.6 V in every half.
 * 216 um^2 pmos units for 0.2% sigma
 XMP1  p1   ymir AVDD  AVDD sg13_hv_pmos w=36u  l=6u
 XMP1C xinv pcx  p1    AVDD sg13_hv_pmos w=8u   l=1u
@@ -82,16 +84,26 @@ XMP3C xnon pcx  p3    AVDD sg13_hv_pmos w=8u   l=1u
 
 * The inverting leg takes CINT while PH is high and the non-inverting leg while
 * PH is low, so an excitation that is too small (E > 0) discharges CINT.
-XSI1  CINT PHB  xinv  AVDD sg13_hv_pmos w=2u   l=0.5u
-XSI2  VO   PH   xinv  AVDD sg13_hv_pmos w=2u   l=0.5u
-XSN1  CINT PH   xnon  AVDD sg13_hv_pmos w=2u   l=0.5u
-XSN2  VO   PHB  xnon  AVDD sg13_hv_pmos w=2u   l=0.5u
+* Transmission gates, because CINT spans 1.0 V to AVDD - 0.8 V over corners.
+XSI1P CINT PHB  xinv  AVDD sg13_hv_pmos w=2u   l=0.5u
+XSI1N CINT PH   xinv  AVSS sg13_hv_nmos w=2u   l=0.5u
+XSI2P VO   PH   xinv  AVDD sg13_hv_pmos w=2u   l=0.5u
+XSI2N VO   PHB  xinv  AVSS sg13_hv_nmos w=2u   l=0.5u
+XSN1P CINT PH   xnon  AVDD sg13_hv_pmos w=2u   l=0.5u
+XSN1N CINT PHB  xnon  AVSS sg13_hv_nmos w=2u   l=0.5u
+XSN2P VO   PHB  xnon  AVDD sg13_hv_pmos w=2u   l=0.5u
+XSN2N VO   PH   xnon  AVSS sg13_hv_nmos w=2u   l=0.5u
 
 * Cint, 20 pF returned to AVDD
 XCI1  CINT AVDD cap_cmim w=57.75u l=57.75u
 XCI2  CINT AVDD cap_cmim w=57.75u l=57.75u
 XCI3  CINT AVDD cap_cmim w=57.75u l=57.75u
 XCI4  CINT AVDD cap_cmim w=57.75u l=57.75u
+
+* wind-up clamp
+* Stops CINT near 0.3 V while Icorr is held at its clamp, so the legs stay
+* close to compliance.
+XMLO  AVDD ncx  CINT  AVSS sg13_hv_nmos w=1u   l=2u
 
 * ------------------------------------------------------------------------------
 * Level-shifted FVF and Rint
@@ -103,20 +115,20 @@ XMFSC lvl  NC   fs    AVSS sg13_hv_nmos w=4u   l=1u
 XMFS  fs   NB   AVSS  AVSS sg13_hv_nmos w=4u   l=2u
 
 * FVF, well on its source
-* The 16 uA sink under M1 is the most that VO can take in, so it sets the
-* upper clamp of Icorr.
-XM1   fx   lvl  VO    VO   sg13_hv_pmos w=4u   l=2u
-XMXC  fx   NC   xs    AVSS sg13_hv_nmos w=12u  l=1u
-XMX   xs   NB   AVSS  AVSS sg13_hv_nmos w=12u  l=2u
+XM1   fn   lvl  VO    VO   sg13_hv_pmos w=4u   l=2u
+XMFNC fn   NC   fns   AVSS sg13_hv_nmos w=4u   l=1u
+XMFN  fns  NB   AVSS  AVSS sg13_hv_nmos w=4u   l=2u
 
-* shunt device and its limiter
-* The limiter stops VO from pushing more than about 3 uA back into ICORR
-* while CINT is still near AVDD at power-up.
-XM2   VO   fx   lim   AVDD sg13_hv_pmos w=10u  l=1u
-XMLIM lim  PB   AVDD  AVDD sg13_hv_pmos w=28u  l=2u
+* shunt device, source and limiter
+* With 8 uA from the source and 5 uA in M1, VO can push at most 3 uA back
+* into ICORR while CINT is still high at power-up. The 19 uA limiter under
+* M2 sets the upper clamp of Icorr near 16 uA.
+XMVS  VO   PB   AVDD  AVDD sg13_hv_pmos w=12u  l=2u
+XM2   VO   fn   lim   AVSS sg13_hv_nmos w=10u  l=1u
+XMLIM lim  NB   AVSS  AVSS sg13_hv_nmos w=15.2u l=2u
 
 * FVF compensation
-XCF   fx   AVDD cap_cmim w=18u l=18u
+XCF   fn   AVSS cap_cmim w=18u l=18u
 
 * Rint, 30 kOhm
 XRI   VO   ICORR AVSS rppd w=1u l=112u
@@ -130,7 +142,7 @@ Cw_nd   nd   AVSS 5f
 Cw_pf   pf   AVSS 5f
 Cw_cint CINT AVSS 20f
 Cw_vo   VO   AVSS 10f
-Cw_fx   fx   AVSS 5f
+Cw_fn   fn   AVSS 5f
 Cw_lvl  lvl  AVSS 5f
 
 .ends integrator

@@ -16,14 +16,14 @@ XMYB  ys   NB   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
 XM1   D    G    Y     AVSS sg13_hv_nmos w=40u  l=0.5u
 
 * gain stage
-* M2 runs near its zero-tempco density, so Y sits at about 1.05 V at every corner.
+* M2 runs near its zero-tempco density, so Y stays between 1.02 and 1.15 V over the corners.
 XM2   G    Y    AVSS  AVSS sg13_hv_nmos w=1u   l=4u
 XM2L  G    PB   AVDD  AVDD sg13_hv_pmos w=4u   l=2u
 
 * loop compensation
 * Rz puts a zero near crossover to keep the margin with 21 pF on Y at low M1 current.
 XRZ   G    gz   AVSS  rhigh w=1u l=40u
-XCG   gz   AVSS cap_cmim w=28u l=28u
+XCG   gz   AVSS cap_cmim w=24u l=24u
 
 * ------------------------------------------------------------------------------
 * Y-to-X mirror

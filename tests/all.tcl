@@ -5,9 +5,11 @@
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
-set log [file join [tcltest::temporaryDirectory] tcltest.out]
+set scratch [file join [file dirname $here] build tcltest]
+file mkdir $scratch
+set log [file join $scratch tcltest.out]
 file delete -force $log
-tcltest::configure -testdir $here -singleproc 1 -outfile $log {*}$argv
+tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $log {*}$argv
 tcltest::runAllTests
 
 set channel [open $log r]
