@@ -2,11 +2,13 @@
 * cpstep.sp               Cp steps of 5 pF at x = 0.9
 * ==============================================================================
 * The step capacitor is held at VMID and joined when EXC rises through VMID
-* after 20 us, so it brings no charge of its own. It is taken off at the same
-* crossing after 60 us. The post reads the step times from cpstep.times.
+* in the period that starts at 20 us, so it brings no charge of its own. It is
+* taken off at the same crossing after 60 us. Each switch is armed 0.5 us into
+* its period, clear of the clock edge, and the post reads the period starts
+* from cpstep.times.
 
 .param x = 0.9 cp = 5p ramp = 0
-.param tup = 20u tdown = 60u
+.param tup = 20.5u tdown = 60.5u
 .include fixture.sp
 
 * step capacitor and its precharge
@@ -16,12 +18,16 @@ RPRE   cstep pre 1g
 .ic v(cstep)={vdd/2}
 
 * join after tup, leave after tdown, both at a rising VMID crossing
-BJOIN  join  0 v = time > tup   ? v(exc) - v(xdut.vmid) : -200
-BLEAVE leave 0 v = time > tdown ? v(xdut.vmid) - v(exc) : 200
+* The arming offsets ramp over 100 ns, because a jump in a switch control
+* stalls the time step.
+VARM   arm   0 pwl(0 -200 {tup - 0.1u} -200 {tup} 0)
+VDIS   dis   0 pwl(0 200 {tdown - 0.1u} 200 {tdown} 0)
+BJOIN  join  0 v = v(arm) + v(exc) - v(xdut.vmid)
+BLEAVE leave 0 v = v(dis) + v(xdut.vmid) - v(exc)
 SJOIN  exc   mid   join  0 swjoin  off
 SLEAVE mid   cstep leave 0 swleave on
-.model swjoin  sw vt=-50 vh=50 ron=10 roff=1e13
-.model swleave sw vt=50  vh=50 ron=10 roff=1e13
+.model swjoin  sw vt=-50 vh=50 ron=1k roff=1e11
+.model swleave sw vt=50  vh=50 ron=1k roff=1e11
 
 .control
 set wr_singlescale

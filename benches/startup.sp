@@ -17,16 +17,16 @@ foreach case 10 0
   alterparam cp = {$case}p
   alterparam ramp = 0
   reset
-  tran 20n 50u 0 200n
-  meas tran high avg v(vout) from=46.5u to=47.5u
-  meas tran low  avg v(vout) from=49u   to=50u
+  tran 20n 40u 0 200n
+  meas tran high avg v(vout) from=36.5u to=37.5u
+  meas tran low  avg v(vout) from=39u   to=40u
   let amp = (high - low)/2
   echo "$&amp" > startup_cp{$case}.ref
   destroy all
 
   alterparam ramp = 10u
   reset
-  tran 20n 150u 0 200n
+  tran 20n 120u 0 200n
   wrdata startup_cp{$case}.dat v(vout)
   destroy all
 end
