@@ -28,7 +28,38 @@ Differential Capacitance Sensors" (Sensors 2019, 19(16), 3545), section 3.
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md of the whole `signoff run signoff/ancvcx.toml`
+made on 2026-12-23 on this configuration before its final CI run, with the
+integrator's DC gain row added afterwards (block bench intgain: 2446 at tt, 2488
+at ss_cold, 918 at ff_hot, against 300). Every figure comes from schematics
+with estimated wire loads, at the three locked corners; none comes from an
+extracted layout or the model. Rows that still miss are listed with their
+figures in signoff/pending, which CI prints.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 105.31 | mV | tt | 105.31 | 105.31 | met on the schematic |
+| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 96.775 | mV | ff_hot | 96.775 | 114.32 | met on the schematic |
+| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | 4.0986 | % | ss_cold | -0.12755 | 4.0986 | missed on the schematic |
+| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0536 | %FS | ff_hot | 0.0241 | 0.0536 | met on the schematic |
+| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.362 | mV | ff_hot | 5.362 | 6.333 | met on the schematic |
+| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 |  | %FS |  |  |  | not measured |
+| Output settling to 1% after each edge, share of the half period | at most 40 | 100 | % | ss_cold | 32.92 | 100 | missed on the schematic |
+| Phase margin of the regulated Y loop, worst instance and load | at least 50 | 59.718 | deg | ff_hot | 59.718 | 82.829 | met on the schematic |
+| Phase margin of the FVF buffer, worst instance and load | at least 50 | 76.957 | deg | ff_hot | 76.957 | 83.533 | met on the schematic |
+| Phase margin of the common-plate servo loop | at least 45 | 49.535 | deg | ff_hot | 49.535 | 51.467 | met on the schematic |
+| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 55 | us | ss_cold | 40 | 55 | met on the schematic |
+| Recovery to 1% after a 5 pF step of Cp, both directions | at most 100 | 20 | us | tt | 20 | 20 | met on the schematic |
+| Overshoot of the amplitude after a 5 pF step of Cp | at most 10 | 0.45 | % | ss_cold | 0 | 0.45 | met on the schematic |
+| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.60491 | mA | tt | 0.60491 | 0.60491 | met on the schematic |
+| Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 |  | % |  |  |  | not measured |
+| Model linearity error, x from -0.9 to 0.9 | at most 0.5 |  | %FS |  |  |  | not measured (stretch) |
+| Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 |  | % |  |  |  | not measured (stretch) |
+
+That run took 28 min of wall time on 8 cores (174 min of CPU), of which the
+offset row's 60 mismatch runs, linearity and start-up take most. A 100 us
+transient of the whole readout (`make run`, two runs of 50 us) takes
+182 s of one core (measured with /usr/bin/time on 2026-12-23), against the 60 s aimed at; signoff/pending carries this.
 
 ## Using it
 
