@@ -36,7 +36,8 @@ runs at every corner in CI unless its row names fewer.
 10   Y loop benched at Iy = 0 only                               risk             Y bias 20 uA, loop benched at Iy of 0, +-9.5, +11.3 uA        yloop bench, 20 cases, worst printed
                                                                                   (and -11.3 uA) with Cy of 0.2 to 21 pF
 11   Servo input clipped by the triangle                         risk             Degenerated pair after 0.4 V level shifts, linear over        servo bench; cpstep and startup at ss_cold
-                                                                                  +-0.7 V; a transient with the clock running
+                                                                                  +-0.7 V                                                       whole-readout transients with the clock running (the
+                                                                                                                                                dclevels bench prints the plate mean, doc/dc_levels.rst)
 ===  ==========================================================  ===============  ============================================================  ==========================================================
 
 2. Second review

@@ -28,13 +28,12 @@ Differential Capacitance Sensors" (Sensors 2019, 19(16), 3545), section 3.
 
 ## Results
 
-The table below is spec/table.md of the whole `signoff run signoff/ancvcx.toml`
-made on 2026-12-23 on this configuration before its final CI run, with the
-integrator's DC gain row added afterwards (block bench intgain: 2446 at tt, 2488
-at ss_cold, 918 at ff_hot, against 300). Every figure comes from schematics
-with estimated wire loads, at the three locked corners; none comes from an
-extracted layout or the model. Rows that still miss are listed with their
-figures in signoff/pending, which CI prints.
+The table below is spec/table.md of the CI run of 2026-12-23 (`bash .ci/run`
+on a clean clone of commit "Keep the DC table test logs as text cases", which
+ended SIGNOFF OPEN). Every figure comes from schematics with estimated wire
+loads, at the three locked corners. None comes from an extracted layout or
+from the model. Rows that still miss are listed with their figures in
+signoff/pending, which CI prints.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,11 +54,13 @@ figures in signoff/pending, which CI prints.
 | Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 |  | % |  |  |  | not measured |
 | Model linearity error, x from -0.9 to 0.9 | at most 0.5 |  | %FS |  |  |  | not measured (stretch) |
 | Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 |  | % |  |  |  | not measured (stretch) |
+| Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA | at least 300 | 792.75 | V/V | ff_hot | 792.75 | 1711.5 | met on the schematic |
 
-That run took 28 min of wall time on 8 cores (174 min of CPU), of which the
-offset row's 60 mismatch runs, linearity and start-up take most. A 100 us
-transient of the whole readout (`make run`, two runs of 50 us) takes
-182 s of one core (measured with /usr/bin/time on 2026-12-23), against the 60 s aimed at; signoff/pending carries this.
+That CI run took 1657 s of wall time on 8 cores, most of it in the offset
+row's 60 mismatch runs, linearity and start-up. A 100 us transient of the
+whole readout (`make run`, two runs of 50 us) takes 182 s of one core
+(measured with /usr/bin/time on 2026-12-23). The aim is 60 s, and
+signoff/pending carries the miss.
 
 ## Using it
 
