@@ -28,7 +28,7 @@ runs at every corner in CI unless its row names fewer.
                                                                                   in clkbuf                                                     clkbuf block bench; model_agreement is pending
 5    DC levels did not fit (VRG mid-rail, Cint out of            breaks function  Level-shifted FVFs, Rint = 30 kOhm, Cint = 20 pF returned     amplitude at ss_cold; doc/dc_levels.rst from the dclevels
      compliance at ss, 3.0 V)                                                     to AVDD                                                       bench (make dc-levels)
-6    Integrator leak of 4 MOhm gave cp_error near -6%            breaks row       Cascoded legs, DC loop gain at least 300                      intgain bench (goal dc_loop_gain >= 300); cp_error row
+6    Integrator leak of 4 MOhm gave cp_error near -6%            breaks row       Cascoded legs, DC loop gain at least 300                      integrator_dc_gain row (intgain bench, >= 300); cp_error
 7    Offset budget without margin                                breaks row       Mirror devices of about 216 um² (36u/6u PMOS)                 offset row, 30 samples at tt and ss_cold
 8    Start-up over 100 us at ss_cold                             breaks row       tau of about 6 us, start-up by one-sided clipping              startup row at every corner
 9    CI over 30 minutes                                          risk             .ic start for every bench but startup, faults on one-run      CI wall time recorded in README

@@ -106,7 +106,13 @@ scratch runs unless a project bench is named.
 
 5.2 Time step stalled at clock edges
    Runs of the whole readout stopped with 'timestep too small' at EXC a few
-   nanoseconds after clock edges, at changing times. The cause was the rppd
-   level shifter of the servo on EXC: with ideal resistors, or with rhigh, the
-   same runs completed. The shifters are now rhigh, matched on both sides, and
-   every run uses gmin = 1e-11 S, which a run with the rppd also needed.
+   nanoseconds to 40 ns after clock edges, at changing times and most often at
+   ss_cold. Replacing the servo's rppd level shifters on EXC by ideal
+   resistors or by rhigh cleared some of the cases, and the shifters are now
+   rhigh, matched on both sides. The remaining stalls coincide with the slow
+   l = 2 um stages of clkbuf crossing mid-rail. They cleared with trtol = 1
+   (or reltol = 1e-5) and gmin = 1e-11 S. Operating points of some ss_cold
+   mismatch samples then failed, and rshunt = 1e10 with itl1 = 1000 cleared
+   them for one sample. All of these stand in the configuration's spice
+   options. Two offset samples at ss_cold still find no operating point.
+   The tight time step makes 100 us of the readout cost 182 s of one core.
