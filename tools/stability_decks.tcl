@@ -50,6 +50,18 @@ proc decks::section {title} {
 
 # Element cards of a template, with the name and first two nodes in columns.
 # Subcircuit calls only align their name.
+# Bias instance of one case, fed like the fixture's IREF, with the 8 and 10 uA
+# sinks tied to AVDD unless the case uses them ('spare' names those to tie).
+proc decks::bias {suffix {spare {i8 i10}}} {
+    set text "IIREF$suffix 0 iref$suffix 10u\n"
+    append text "RIREF$suffix iref$suffix 0 10meg\n"
+    append text "XB$suffix AVDD 0 iref$suffix nb$suffix nc$suffix pb$suffix pc$suffix vmid$suffix i8$suffix i10$suffix bias\n"
+    foreach sink $spare {
+        append text "V[string toupper $sink]$suffix AVDD $sink$suffix 0\n"
+    }
+    return $text
+}
+
 proc decks::cards {template} {
     variable lines
     set rows {}
@@ -172,19 +184,14 @@ proc yloop {directory} {
     foreach {name iy cy} $cases {
         incr k
         decks::comment "case $k: Iy ${iy}A, Cy ${cy}F"
-        decks::cards {
-            IIREF$k 0 iref$k 10u
-            RIREF$k iref$k 0 10meg
-            XB$k AVDD 0 iref$k nb$k nc$k pb$k pc$k vmid$k i8$k i10$k bias
-            VI8$k AVDD i8$k 0
-            VI10$k AVDD i10$k 0
+        decks::cards [string cat [decks::bias $k] {
             IY$k 0 y$k $iy
             CY$k y$k 0 $cy
             IYAC$k 0 y$k dc 0 ac 1
             IGAC$k 0 xv$k.g dc 0 ac 0
             CZ$k z$k 0 1p
             XV$k AVDD 0 y$k XOUT XOUT z$k nb$k nc$k pb$k pc$k vcii
-        }
+        }]
         decks::blank
     }
 
@@ -270,12 +277,7 @@ proc fvf {directory} {
     decks::blank
     foreach {side iyp} $cores {
         decks::comment "output core, $side"
-        decks::cards {
-            IIREF_$side 0 iref_$side 10u
-            RIREF_$side iref_$side 0 10meg
-            XB_$side AVDD 0 iref_$side nb_$side nc_$side pb_$side pc_$side vmid_$side i8_$side i10_$side bias
-            VI8_$side AVDD i8_$side 0
-            VI10_$side AVDD i10_$side 0
+        decks::cards [string cat [decks::bias _$side] {
             IYP_$side 0 yp_$side $iyp
             CYP_$side yp_$side 0 0.5p
             CYN_$side yn_$side 0 0.5p
@@ -285,7 +287,7 @@ proc fvf {directory} {
             IJF_$side 0 xo_$side.xv4.fn dc 0 ac 0
             IJR_$side 0 xo_$side.vrg dc 0 ac 0
             IJN_$side 0 xo_$side.rn dc 0 ac 0
-        }
+        }]
         decks::blank
     }
 
@@ -299,11 +301,7 @@ proc fvf {directory} {
     decks::blank
     foreach level $levels {
         decks::comment "integrator, Icorr near [string trimright $level u] uA"
-        decks::cards {
-            IIREF_$level 0 iref_$level 10u
-            RIREF_$level iref_$level 0 10meg
-            XB_$level AVDD 0 iref_$level nb_$level nc_$level pb_$level pc_$level vmid_$level i8_$level i10_$level bias
-            VI10_$level AVDD i10_$level 0
+        decks::cards [string cat [decks::bias _$level i10] {
             XMEX_$level iex_$level iex_$level AVDD AVDD sg13_hv_pmos w=16u l=2u
             VSIC_$level iex_$level i8_$level 0
             VICR_$level i8_$level icorr_$level 0
@@ -315,7 +313,7 @@ proc fvf {directory} {
             VCI_$level xi_$level.cint 0 1.8
             IJO_$level 0 xi_$level.vo dc 0 ac 0
             IJF_$level 0 xi_$level.fn dc 0 ac 0
-        }
+        }]
         decks::blank
     }
 
