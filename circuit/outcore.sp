@@ -49,9 +49,4 @@ XMRP  VRG  PB   AVDD  AVDD sg13_hv_pmos w=32u  l=2u
 XRR   rn   rz   AVSS  rppd w=1u l=24u
 XCR   rz   AVSS cap_cmim w=26u l=26u
 
-* wire loads
-Cw_b  B    AVSS 20f
-Cw_vr VRG  AVSS 20f
-Cw_y4 y4   AVSS 10f
-
 .ends outcore

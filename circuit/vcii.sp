@@ -66,11 +66,10 @@ XMFP  Z    PB   AVDD  AVDD sg13_hv_pmos w=16u  l=2u
 
 * FVF compensation
 XRF   fn   fz   AVSS  rhigh w=1u l=40u
-XCF   fz   AVSS cap_cmim w=36u l=36u
-
-* wire loads
-Cw_d  D    AVSS 5f
-Cw_g  G    AVSS 5f
-Cw_fn fn   AVSS 5f
+* four 18 um units, since the kit's MIM stops at 30 um a side
+XCF1  fz   AVSS cap_cmim w=18u l=18u
+XCF2  fz   AVSS cap_cmim w=18u l=18u
+XCF3  fz   AVSS cap_cmim w=18u l=18u
+XCF4  fz   AVSS cap_cmim w=18u l=18u
 
 .ends vcii
