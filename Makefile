@@ -3,19 +3,19 @@
 # ==============================================================================
 
 export PDK_ROOT ?= /opt/pdk
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending lock dc-levels decks clean
+.PHONY: run check test layout rules signoff pending lock dc-levels decks long clean
 
 # amplitude at typical, Cp = 0 and 10 pF
 run:
 	signoff sim signoff/ancvcx.toml amplitude --corner tt
 
 # everything that CI runs
-check: test signoff pending
+check: test layout rules signoff pending
 
 test:
 	tclsh tests/all.tcl
@@ -25,6 +25,29 @@ signoff:
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# output core, drawn from the kit's device generators
+layout: build/layout/outcore.gds
+
+build/layout/outcore.gds: layout/outcore.tcl layout/markers.tcl layout/gds.tcl layout/rules.tcl
+	rm -rf build/layout/magic $@
+	mkdir -p build/layout/magic
+	cd build/layout/magic && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    ../../../layout/outcore.tcl ../outcore.gds < /dev/null
+	tclsh layout/markers.tcl $@
+
+# LU.b and wide-line spacing on the drawn core
+rules: build/layout/outcore.gds
+	tclsh layout/rules.tcl build/layout/outcore.gds
+
+# picture of the drawn core for the documents, committed with its generator
+.PHONY: plot
+
+plot: doc/outcore_layout.png
+
+doc/outcore_layout.png: build/layout/outcore.gds layout/plot.tcl layout/gds.tcl layout/rules.tcl
+	tclsh layout/plot.tcl build/layout/outcore.gds $@ 1200
 
 pending:
 	@echo "== signoff/pending"
@@ -40,6 +63,51 @@ dc-levels:
 	    signoff sim signoff/ancvcx.toml dclevels --corner $$corner --out build/sim/dclevels_$$corner || exit 1; \
 	done
 	tclsh tools/dctable.tcl $(foreach corner,tt ss_cold ff_hot,$(corner) build/sim/dclevels_$(corner)/spec/dclevels/$(corner)/run.log) > doc/dc_levels.rst
+
+# 300 us from the bench start at each corner, clock on time and 0.37 ns late
+CORNERS := tt ss_cold ff_hot
+
+long:
+	$(MAKE) -j6 $(addprefix long-,$(CORNERS)) $(addprefix long-late-,$(CORNERS))
+	tclsh tools/longtable.tcl \
+	    $(foreach corner,$(CORNERS),$(corner) build/sim/long_$(corner)/spec/long/$(corner)/run.log \
+	    "$(corner) clock +0.37 ns" build/sim/long_late_$(corner)/spec/long/$(corner)_tclk_0.37n/run.log) \
+	    > doc/long_runs.rst
+
+long-%:
+	signoff sim signoff/ancvcx.toml long --corner $* --out build/sim/long_$*
+
+long-late-%:
+	signoff sim signoff/ancvcx.toml long --corner $* --at tclk=0.37n --out build/sim/long_late_$*
+
+# each block's shortest bench once at the crossing corners, written into doc/
+CROSSINGS        := ss_cold_typ ff_hot_3v0 ss_cold_rc_bcs ff_hot_rc_wcs
+CROSSING_BENCHES := yloop fvf intgain core servo supply amplitude
+CROSSING_CASES   := $(foreach bench,$(CROSSING_BENCHES),$(addprefix $(bench)-,$(CROSSINGS)))
+CROSSING_LIMITS  := signoff/ancvcx.limits.toml signoff/ancvcx.toml signoff/outcore.limits.toml
+
+.PHONY: crossings
+
+# A case that fails stops no other, and the table then lists it as not run.
+crossings:
+	-$(MAKE) -j4 -k $(addprefix crossing-,$(CROSSING_CASES))
+	tclsh tools/crosstable.tcl -corners signoff/crossings/crossings.toml \
+	    $(foreach limits,$(CROSSING_LIMITS),-limits $(limits)) \
+	    $(foreach case,$(CROSSING_CASES),$(subst -, ,$(case)) \
+	    build/sim/crossings/$(case)/spec/$(firstword $(subst -, ,$(case)))/$(lastword $(subst -, ,$(case)))/run.log) \
+	    > doc/crossings.rst
+
+crossing-core-%: build/layout/outcore.gds
+	rm -rf build/sim/crossings/core-$*
+	mkdir -p build/sim/crossings
+	signoff sim signoff/crossings/outcore_crossings.toml core --corner $* \
+	    --out build/sim/crossings/core-$* > build/sim/crossings/core-$*.out 2>&1
+
+crossing-%:
+	rm -rf build/sim/crossings/$*
+	mkdir -p build/sim/crossings
+	signoff sim signoff/crossings/crossings.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	    --out build/sim/crossings/$* > build/sim/crossings/$*.out 2>&1
 
 clean:
 	rm -rf build spec

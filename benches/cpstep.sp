@@ -3,12 +3,14 @@
 * ==============================================================================
 * The step capacitor is held at VMID and joined when EXC rises through VMID
 * in the period that starts at 20 us, so it brings no charge of its own. It is
-* taken off at the same crossing after 60 us. Each switch is armed 0.5 us into
-* its period, clear of the clock edge, and the post reads the period starts
-* from cpstep.times.
+* taken off at the same crossing after 80 us. Each Cp is held for 60 us,
+* because at ss_cold the loop needs about 55 us after the up step before three
+* periods agree within 0.5%. Each switch is armed 0.5 us into its period,
+* clear of the clock edge, and the post reads the period starts from
+* cpstep.times.
 
 .param x = 0.9 cp = 5p ramp = 0
-.param tup = 20.5u tdown = 60.5u
+.param tup = 20.5u tdown = 80.5u
 .include fixture.sp
 
 * step capacitor and its precharge
@@ -33,8 +35,8 @@ SLEAVE mid   cstep leave 0 swleave on
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 20n 110u 0 200n
+tran 20n 140u 0 200n
 wrdata cpstep.dat v(vout)
-echo "20e-6 60e-6" > cpstep.times
+echo "20e-6 80e-6" > cpstep.times
 .endc
 .end

@@ -13,20 +13,29 @@
 .include ../circuit/outcore.sp
 
 .param cbl = 10p
+.param tclk = 0
 
 * settled state of the loop, so that a run of 50 us is enough
 * The plate triangle spans 1.25 V for every Cp once I1 + I2 = 2Iref, so it
 * starts a high half at VMID - 0.625 V. A power-up run starts from zero.
-.param ic_cint = {vdd - 1.10 - 0.0185*cp/1p}
+* Cint follows its settled level after 150 us at the three sign-off corners
+* (1.736, 2.238 and 2.783 V at Cp = 0 for 3.0, 3.3 and 3.6 V), which the
+* supply tells apart. At other supplies the start is interpolated.
+.param dv = {vdd - 3.3}
+.param ic_cint = {2.238 + 1.745*dv + 0.239*dv*dv - (0.0225 - 0.0033*dv)*cp/1p}
 .ic v(xdut.xint.cint)={ramp > 0 ? 0 : ic_cint}
 .ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.6}
 .ic v(xdut.vmid)={ramp > 0 ? 0 : vdd/2}
 
-* The servo's integrator starts balanced, at its 0.4 V shifted reference.
-* Left free, the operating point with EXC held low would wind it to a rail.
-.ic v(xdut.xservo.zi)={ramp > 0 ? 0 : vdd/2 - 0.42}
-.ic v(xdut.xservo.zc)={ramp > 0 ? 0 : vdd/2 - 0.42}
-.ic v(xdut.xservo.zf)={ramp > 0 ? 0 : vdd/2 - 0.42}
+* The servo's sense filters start at the plate mean. The hint on the pair's
+* sources is needed because the operating point with the pair exactly balanced
+* did not converge at ss_cold with Cp = 0.
+.ic v(xdut.xservo.ea)={ramp > 0 ? 0 : vdd/2}
+.ic v(xdut.xservo.ef)={ramp > 0 ? 0 : vdd/2}
+.ic v(xdut.xservo.ra)={ramp > 0 ? 0 : vdd/2}
+.ic v(xdut.xservo.rf)={ramp > 0 ? 0 : vdd/2}
+.nodeset v(xdut.xservo.ta)={ramp > 0 ? 0 : vdd/2 - 0.8}
+.nodeset v(xdut.xservo.tb)={ramp > 0 ? 0 : vdd/2 - 0.8}
 
 * supply
 VAVDD  AVDD 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
@@ -44,7 +53,11 @@ IIREF  0    IREF 10u
 RIREF  IREF 0    10meg
 
 * clock, 200 kHz with 5 ns edges through 200 Ohm
-VCLK   clks 0    pulse(0 {vdd} 0 5n 5n 2.495u 5u)
+* Each edge has a corner 20 ns ahead of it, so that no long time step ends on
+* an edge. After a step of 50 ns or more onto an edge, ngspice could not
+* converge VCII1's Y input on the first step past it ('timestep too small' at
+* exc), whatever the step.
+VCLK   clks 0    pwl(0 0 5n {vdd} 2.48u {vdd} 2.5u {vdd} 2.505u 0 4.98u 0 5u 0) r=0 td={tclk}
 RCLK   clks CLK  200
 
 * output load

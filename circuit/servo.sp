@@ -1,104 +1,67 @@
 * ==============================================================================
-* servo.sp                Slow servo of the common-plate mean
+* servo.sp                Proportional servo of the common-plate mean
 * ==============================================================================
 
 .subckt servo AVDD AVSS EXC VMID NB NC PB PC
 
 * ------------------------------------------------------------------------------
-* Level shifters, 0.4 V down
+* Sense filter, two poles
 * ------------------------------------------------------------------------------
 
-* The PMOS feeds back the 2 uA that the resistor takes, so neither EXC nor the
-* VMID divider carries a DC load. Only the stage gates hang on the shifted nodes.
-* The shifts are rhigh, because an rppd on EXC stalled ngspice's time step at
-* clock edges. Both sides spread alike, so only their mismatch offsets EXC.
-XMLE  le   PB   AVDD  AVDD sg13_hv_pmos w=3.2u l=2u
-XMLEC EXC  PC   le    AVDD sg13_hv_pmos w=3.2u l=1u
-XRLE  EXC  sx   AVSS  rhigh w=0.5u l=60u
-XMSE  sx   NB   AVSS  AVSS sg13_hv_nmos w=3.2u l=4u
+* The caps return to VMID, so the filter starts at the plate mean at power-up.
+XRF1  EXC  ea   AVSS  rhigh w=0.5u l=6170u
+XCF1  ea   VMID cap_cmim w=9u  l=9u
+XRF2  ea   ef   AVSS  rhigh w=0.5u l=2000u
+XCF2  ef   VMID cap_cmim w=10u l=10u
 
-XMLM  lm   PB   AVDD  AVDD sg13_hv_pmos w=3.2u l=2u
-XMLMC VMID PC   lm    AVDD sg13_hv_pmos w=3.2u l=1u
-XRLM  VMID sr   AVSS  rhigh w=0.5u l=60u
-XMSM  sr   NB   AVSS  AVSS sg13_hv_nmos w=3.2u l=4u
+* reference side, a copy of the filter
+* Leakage from the filter nodes drops the same voltage on both sides, so the
+* 26 MOhm in the sense path leave no offset on the plate mean.
+XRR1  VMID ra   AVSS  rhigh w=0.5u l=6170u
+XCR1  ra   VMID cap_cmim w=9u  l=9u
+XRR2  ra   rf   AVSS  rhigh w=0.5u l=2000u
+XCR2  rf   VMID cap_cmim w=10u l=10u
+
+* triangle feedforward
+* XRF1 draws a triangle current of 0.625 V/20 MOhm from EXC. About 4% of the
+* triangle on rf returns the same current through the pair, so the output stays
+* flat within each half. Both scale with rhigh, so this holds at every corner.
+XCT   EXC  rf   cap_cmim w=3.2u l=3.2u
 
 * ------------------------------------------------------------------------------
-* Sense stage, degenerated PMOS pair
+* Transconductor, degenerated NMOS pair
 * ------------------------------------------------------------------------------
 
-* 1 uA tails and 1.2 MOhm keep the pair linear beyond +-0.7 V.
-XMTA  ta   PB   AVDD  AVDD sg13_hv_pmos w=1.6u l=2u
-XMTB  tb   PB   AVDD  AVDD sg13_hv_pmos w=1.6u l=2u
-XMIA  da   sx   ta    ta   sg13_hv_pmos w=4u   l=2u
-XMIB  db   sr   tb    tb   sg13_hv_pmos w=4u   l=2u
+* 1 uA tails and 1.2 MOhm between the sources give about 1 uS and +-2 uA out.
+XMTA  ta   NB   AVSS  AVSS sg13_hv_nmos w=2u   l=5u
+XMTB  tb   NB   AVSS  AVSS sg13_hv_nmos w=2u   l=5u
+XMIA  da   ef   ta    AVSS sg13_hv_nmos w=4u   l=2u
+XMIB  db   rf   tb    AVSS sg13_hv_nmos w=4u   l=2u
 XRD   ta   tb   AVSS  rhigh w=0.5u l=370u
 
-* loads, 100:1 copies into the integrator
-XMDA  da   da   AVSS  AVSS sg13_hv_nmos w=10u  l=1u
-XMDB  db   db   AVSS  AVSS sg13_hv_nmos w=10u  l=1u
-XMCA  ca   da   AVSS  AVSS sg13_hv_nmos w=0.5u l=5u
-XMCB  cb   db   AVSS  AVSS sg13_hv_nmos w=0.5u l=5u
-
-* ripple pole on both sides
-* The 10 nA diodes run in weak inversion, so 0.5 pF on each puts a pole near
-* 90 kHz that slows down when hot, where rhigh speeds the loop up.
-XMPA  ca   ca   AVDD  AVDD sg13_hv_pmos w=1u   l=5u
-XCA   AVDD ca   cap_cmim w=18.3u l=18.3u
-XMPB  cb   cb   AVDD  AVDD sg13_hv_pmos w=1u   l=5u
-XCB   AVDD cb   cap_cmim w=18.3u l=18.3u
-
-* difference into zi
-XMPO  zi   ca   AVDD  AVDD sg13_hv_pmos w=1u   l=5u
-XMPC  nq   cb   AVDD  AVDD sg13_hv_pmos w=1u   l=5u
-XMNQ  nq   nq   AVSS  AVSS sg13_hv_nmos w=0.5u l=5u
-XMNO  zi   nq   AVSS  AVSS sg13_hv_nmos w=0.5u l=5u
+* PMOS loads
+XMDA  da   da   AVDD  AVDD sg13_hv_pmos w=2u   l=5u
+XMDB  db   db   AVDD  AVDD sg13_hv_pmos w=2u   l=5u
 
 * ------------------------------------------------------------------------------
-* Integrator, zero and ripple poles
+* Output into EXC
 * ------------------------------------------------------------------------------
 
-* Both caps return to sr, so that zi and zf rise with the stage-2 reference at
-* power-up. Returned to AVSS, the 10 nA stage-1 output would need milliseconds
-* to lift them.
-* The loop resistors are all rhigh, so corner spread moves the crossover with
-* the zero and the zi pole.
-XRZ   zi   zc   AVSS  rhigh w=0.5u l=2470u
-XCI   zc   sr   cap_cmim w=115u l=115u
-XCP   zi   sr   cap_cmim w=20u  l=20u
-XRF   zi   zf   AVSS  rhigh w=0.5u l=925u
-XCF   zf   sr   cap_cmim w=30u  l=30u
+* source, copy of the reference side
+XMPO  pi   db   AVDD  AVDD sg13_hv_pmos w=2u   l=5u
+XMPOC EXC  PC   pi    AVDD sg13_hv_pmos w=2u   l=1u
 
-* ------------------------------------------------------------------------------
-* Output transconductor, +-2.4 uA
-* ------------------------------------------------------------------------------
-
-XMUA  ua   PB   AVDD  AVDD sg13_hv_pmos w=1.76u l=2u
-XMUB  ub   PB   AVDD  AVDD sg13_hv_pmos w=1.76u l=2u
-XMJA  ea   zf   ua    ua   sg13_hv_pmos w=4u   l=2u
-XMJB  eb   sr   ub    ub   sg13_hv_pmos w=4u   l=2u
-XR2   ua   ub   AVSS  rhigh w=0.5u l=120u
-
-* sink from EXC
-XMEA  ei   ea   AVSS  AVSS sg13_hv_nmos w=2u   l=2u
-XMEAC ea   NC   ei    AVSS sg13_hv_nmos w=4u   l=2u
-XMOA  oi   ea   AVSS  AVSS sg13_hv_nmos w=2u   l=2u
-XMOAC EXC  NC   oi    AVSS sg13_hv_nmos w=4u   l=2u
-
-* source into EXC
-XMEB  fi   eb   AVSS  AVSS sg13_hv_nmos w=2u   l=2u
-XMEBC eb   NC   fi    AVSS sg13_hv_nmos w=4u   l=2u
-XMOB  gi   eb   AVSS  AVSS sg13_hv_nmos w=2u   l=2u
-XMOBC pd   NC   gi    AVSS sg13_hv_nmos w=4u   l=2u
-XMPD  pi   pd   AVDD  AVDD sg13_hv_pmos w=4u   l=2u
-XMPDC pd   PC   pi    AVDD sg13_hv_pmos w=4u   l=1u
-XMPS  qi   pd   AVDD  AVDD sg13_hv_pmos w=4u   l=2u
-XMPSC EXC  PC   qi    AVDD sg13_hv_pmos w=4u   l=1u
+* sink, copy of the sense side turned by an NMOS mirror
+XMPN  nd   da   AVDD  AVDD sg13_hv_pmos w=2u   l=5u
+XMND  nd   nd   AVSS  AVSS sg13_hv_nmos w=2u   l=5u
+XMNO  ni   nd   AVSS  AVSS sg13_hv_nmos w=2u   l=5u
+XMNOC EXC  NC   ni    AVSS sg13_hv_nmos w=2u   l=2u
 
 * wire loads
-Cw_zi zi   AVSS 5f
-Cw_sx sx   AVSS 5f
-Cw_sr sr   AVSS 5f
-Cw_ca ca   AVSS 2f
-Cw_cb cb   AVSS 2f
+Cw_ef ef   AVSS 5f
+Cw_rf rf   AVSS 5f
+Cw_ta ta   AVSS 3f
+Cw_tb tb   AVSS 3f
+Cw_nd nd   AVSS 2f
 
 .ends servo

@@ -57,19 +57,25 @@ vcii         5          regulated common-gate Y input (20 uA), wide-swing PMOS m
 integrator   1          VCII6 with push-pull inverting and non-inverting legs (beta6 =
                         0.2), steered onto Cint = 20 pF, level-shifted FVF into
                         Rint = 30 kOhm, Icorr clamp near 16 uA
-servo        1          0.4 V level shifts of EXC and VMID, degenerated pair, integral
-                        action with a zero, +-2.4 uA into EXC
+servo        1          two-pole rhigh filter of EXC (20 and 6.5 MOhm) against a copy fed
+                        from VMID, degenerated NMOS pair, proportional current of about
+                        1 uS into EXC; the plate capacitance integrates it
 outcore      1          VCII3, VCII4, VCII5, Rg = 12 kOhm (rppd) to VRG, folded-FVF
-                        VRG reference, VCII4's Z drives VOUT
+                        VRG reference, VCII4's Z drives VOUT; drawn in layout/outcore.tcl
+                        (doc/outcore_layout.png) and simulated extracted
 ===========  =========  ================================================================
 
 4. Electrical characteristics
 -----------------------------
 
-The figures are given in README.md, taken from the CI run's spec/table.md,
-on schematics with estimated wire loads. They are not yet from an extracted
-layout. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors
-and capacitors wcs) and ff_hot (ff, 3.6 V, 125 C, bcs).
+The figures are given in README.md, taken from the CI run's spec/table.md.
+Every whole-readout figure comes from schematics with estimated wire loads
+for bias, clkbuf, excite, vcii, integrator and servo, and from the extracted
+output core. The core's own row (core_amplitude) comes from the extracted core
+alone. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors
+and capacitors wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). doc/crossings.rst
+gives each block's shortest bench at the crossing corners, and
+doc/long_runs.rst the 300 us runs from the bench start.
 
 5. DC levels
 ------------
@@ -80,5 +86,5 @@ dc_levels.rst, written by ``make dc-levels``.
 6. Open items
 -------------
 
-signoff/pending lists every figure not yet met and every part not yet built:
-the Verilog-A model, the drawn output core and its planted layout fault.
+signoff/pending lists every figure not yet met and every part not yet built,
+the Verilog-A model among them.

@@ -5,8 +5,9 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were drawn, each time by
-working concrete failing cases through it by hand. The table below lists each
+The plan was reviewed twice before the circuits were drawn, and the plate
+servo again when it was redesigned, each time by working concrete failing
+cases through it. The table below lists each
 finding with its severity, the fix that the design carries, and the test or
 run that covers it. A bench named here is a bench of signoff/ancvcx.toml and
 runs at every corner in CI unless its row names fewer.
@@ -35,9 +36,10 @@ runs at every corner in CI unless its row names fewer.
                                                                                   rows
 10   Y loop benched at Iy = 0 only                               risk             Y bias 20 uA, loop benched at Iy of 0, +-9.5, +11.3 uA        yloop bench, 20 cases, worst printed
                                                                                   (and -11.3 uA) with Cy of 0.2 to 21 pF
-11   Servo input clipped by the triangle                         risk             Degenerated pair after 0.4 V level shifts, linear over        servo bench; cpstep and startup at ss_cold
-                                                                                  +-0.7 V                                                       whole-readout transients with the clock running (the
-                                                                                                                                                dclevels bench prints the plate mean, doc/dc_levels.rst)
+11   Servo input clipped by the triangle                         risk             First fix (a degenerated pair after 0.4 V level shifts) did   plate_mean row (startup bench) at every corner; make long
+                                                                                  not hold, see the third review. Now a passive two-pole rhigh  (doc/long_runs.rst); servo bench; cpstep and startup at
+                                                                                  filter takes the plate mean ahead of the pair, linear from    ss_cold
+                                                                                  rail to rail
 ===  ==========================================================  ===============  ============================================================  ==========================================================
 
 2. Second review
@@ -55,3 +57,43 @@ runs at every corner in CI unless its row names fewer.
                                                                                                                                                 settling-2b
 4    The VRG buffer's loop had no stability check                risk             VRG loaded by Rg and node B at +-9.5 uA joins fvf.pm_deg      fvf bench (pm_vrg_hi, pm_vrg_lo)
 ===  ==========================================================  ===============  ============================================================  ==========================================================
+
+3. Third review, the proportional plate servo
+---------------------------------------------
+
+The first build showed the plate mean 0.5 to 0.8 V off VMID at ss_cold and
+ff_hot, because the servo's rhigh level shifts spread with temperature against
+the bench start and its integrator, fed by about 10 nA, recovered at 1 to
+7 mV/us. The servo became proportional, with the plate capacitance as the
+loop's integrator (doc/failures.rst 5.6). That change was reviewed by working
+power-up, a Cp step and ss_cold at 3.0 V through it, with hand figures checked
+in short runs of the bias, excite and servo cells. The review found the faults
+below in the first proportional servo (one rhigh pole of 20 MOhm and 0.53 pF to
+AVSS ahead of the pair).
+
+===  ==========================================================  ===============  ============================================================  ==========================================================
+#    Failing case                                                Severity         Fix                                                           Covered by
+===  ==========================================================  ===============  ============================================================  ==========================================================
+15   Power-up at ss_cold: the filter starts at 0 V and its pole  breaks goal      Filter capacitors returned to VMID, so the filter starts at   plate_mean row (startup bench, end of the 120 us power-up
+     is 6 kHz (rhigh at wcs and -40 C, plus the resistor's own                    the plate mean; a second pole and a copy of the filter on     run, at most 150 mV, Cp = 0 and 10 pF) at every corner;
+     0.59 pF), so the servo pushes up at full output, and the                     the VMID side                                                 startup row
+     plate mean peaks 0.43 to 0.73 V above VMID and is still
+     +150 to +265 mV at 100 to 120 us
+16   The filter resistor's triangle current (+-A/R) and the      risk             Second filter pole, and a 15 fF capacitor from EXC to the     settling row at every corner; cp_error row
+     mirrors' ripple change the plate current by 123 nA within                    reference side that returns the resistor's triangle current
+     a half at ff_hot, against a 30 nA budget for the 1%                          through the pair (14 nA at ff_hot in a servo-only run)
+     settling band
+17   Excitation mismatch (sigma 168 nA at ss_cold, mostly the    risk             None in this build, because no locked row runs mismatch with  not covered by a row yet, an open risk of this build;
+     quarter-scale copy XMM and XMND) leaves the plate mean                       a Cp step. Larger quarter-scale devices or slow integral      offset row (30 samples at tt and ss_cold)
+     about 0.2 V (sigma) off VMID through the proportional                        action at DC would cut it
+     servo; past 2.3 sigma the top of the triangle nears the
+     source's compliance after a 10 to 5 pF step at ss_cold
+===  ==========================================================  ===============  ============================================================  ==========================================================
+
+Worked without fault: entry into the compliance window at power-up (about 15
+to 22 us), the headroom of the pair, tails, mirrors and output cascodes at
+ss_cold on 3.0 V, the linearity of the sense path over the whole triangle, the
+plate mean after a 5 pF step joined at a VMID crossing (about 10 mV), the
+servo margin for a plate of 22 to 42 pF, and cp_error from the servo's current
+shape (at most 0.13% between Cp = 0 and 10 pF). Whole-readout runs, the
+extracted core and mismatch of the whole readout were not part of this review.

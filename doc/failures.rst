@@ -116,3 +116,129 @@ scratch runs unless a project bench is named.
    them for one sample. All of these stand in the configuration's spice
    options. Two offset samples at ss_cold still find no operating point.
    The tight time step makes 100 us of the readout cost 182 s of one core.
+   The stall at clock edges was traced later (5.3), and trtol stays at 1
+   (5.4).
+
+5.3 Time step stalled on a clock edge after a long step
+   Every transient of 300 us stopped with 'timestep too small' at exc at
+   135 us, at tt, ss_cold and ff_hot, and at 10.0004 us with the clock 0.37 ns
+   late. The last accepted point was the clock edge itself, reached by a step
+   of 177 ns, and every step past it down to 2.5e-19 s then failed. The stall
+   followed VCII1 alone: with VCII1 replaced by sources at CIN1, A and YP the
+   run went on, while removing the integrator loop or the servo, making the
+   vcii's rhigh and cap_cmim ideal, trtol of 1 or 7, reltol of 1e-3, itl4 of
+   100, minbreak or the trapezoidal method changed nothing. A maximum step of
+   20 or 30 ns cleared it and 50 ns did not. The clock source now carries a
+   corner 20 ns ahead of every edge (benches/fixture.sp), so that no long step
+   ends on an edge, and the benches keep their 200 ns maximum step. Runs of
+   300 us now complete at every corner with the clock on time and 0.37 ns
+   late (doc/long_runs.rst).
+
+5.4 Time step stalled after edges with a looser step control
+   With trtol at its default of 7, or at 3, runs stopped about 40 ns after a
+   clock edge while the replica path of clkbuf switched (ss_cold with
+   trtol = 7 from the first edge, the slow-and-cold crossings with
+   trtol = 3), and power-up runs at tt and ff_hot stopped during the supply
+   ramp with trtol = 3. trtol = 1, as before, runs every bench at every
+   corner and crossing, so 100 us of the readout still costs far more than
+   60 s of one core (README). Starting the clock high, so that no edge meets
+   the release of the .ic state, moved the stall to later edges and made five
+   of thirteen ss_cold mismatch samples lose their operating point, so the
+   clock starts low again.
+
+5.5 Operating point with the servo pair balanced
+   With the new servo (5.6) and its sense filter started at VMID, the
+   operating point at ss_cold with Cp = 0 found no solution, while Cp = 10 pF
+   did. A ``.nodeset`` on the sources of the servo pair, at VMID - 0.8 V, lets
+   it converge to the same levels (0.581 V at ss_cold) that a free operating
+   point gives.
+
+5.6 Plate mean left to a slow servo integrator
+   The first servo shifted EXC and VMID down by rhigh level shifters and
+   integrated their difference with currents of about 10 nA. The shifts spread
+   from 0.26 V (ff_hot) to 0.61 V (ss_cold) against the 0.42 V that the bench
+   start assumed, so every bench at those corners started the servo off
+   balance, and the plate mean drifted 0.8 V within 40 us and came back at 1
+   to 7 mV/us. cp_error read +4.1% and settling 100% at ss_cold. The servo is
+   now proportional, with the plate as the loop's integrator: a two-pole
+   rhigh filter returned to VMID, a copy of it on the VMID side, and a
+   degenerated NMOS pair. Its third review is in doc/design_review.rst.
+
+5.7 Sense filter resistor too long
+   A 40 MOhm input resistor halved the triangle current drawn from EXC, but
+   its own 1.2 pF to substrate put a pole near the servo crossing and cut the
+   margin to about 30 degrees. The input resistor is 20 MOhm, and the triangle
+   current that it draws is returned through the pair by a 15 fF capacitor
+   from EXC to the reference side.
+
+5.8 Plate offset from node leakage
+   rshunt = 1e10 drains about 0.17 nA from every node, which across the
+   26 MOhm of the sense filter offset the plate mean by 40 to 100 mV. The copy
+   of the filter on the VMID side drops the same voltage, so the offset
+   cancels.
+
+5.9 KLU against an operating point
+   The KLU solver cut the time of 100 us by about 10%, but with it the ss_cold
+   mismatch sample of seed 13 found no operating point (singular matrix at the
+   servo's degeneration resistor), while the default solver converges. KLU is
+   not used.
+
+5.10 Bench start of Cint off the settled state
+   The start of Cint was a line in vdd and Cp, which lay 0.2 V above the
+   settled level at ss_cold and 0.28 V below it at ff_hot. The loop then took
+   the first 20 us of the cpstep bench to settle at ss_cold, the up step
+   started from there, and its amplitude had not settled when the down step
+   came, so the cpstep measure failed at ss_cold. The start now follows the
+   level that 150 us runs settle to at the three corners, within 6 mV, and the
+   cpstep bench holds each Cp for 60 us, because the loop at ss_cold needs
+   about 55 us after the up step before three periods agree within 0.5%.
+
+5.11 Offset samples without an operating point
+   With the first servo the ss_cold samples of seeds 6 and 13 found no
+   operating point, and with the proportional servo and the old Cint start
+   the sample of seed 8 did not either: gmin and source stepping both failed
+   on the operating point that holds the .ic state. More gmin and source
+   steps, more iterations or another gmin did not help. With the settled Cint
+   start of 5.10 seeds 1 to 13 at ss_cold converge, seed 8 among them. The
+   whole signoff run of 60 samples is the record.
+
+5.12 Output tail at ff_hot
+   At ff_hot VOUT still moves 1.3 mV at 40% of the half (x = -0.9), against a
+   1% band of 0.98 mV, and settling reads 44.26%. The tail follows node B and
+   the input of the correction mirror, which moves 1.5 mV within each half:
+   the integrator takes the charge of the edge transient at node A and returns
+   it to Icorr through the half. The servo is not the cause (its current moves
+   14 nA within the half in a run of its own). Cint of 30 pF instead of 20 pF
+   gave 40.26% at ff_hot but 80 us of start-up at ss_cold instead of 55 us,
+   and was not kept. The row stays open in signoff/pending.
+
+6. Output core layout
+---------------------
+
+6.1 Cascode gate shorted to AVDD
+   The pcx gate bus, extended to the local cascode-gate diode, ran over the
+   gate of the cascode row's end dummy, which is tied to AVDD, and LVS merged
+   pcx into AVDD. The extension now steps up one metal level.
+
+6.2 Resistors not extracted as devices
+   Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without
+   nSD (7/0), so the kit's deck did not see them as resistors.
+   layout/markers.tcl adds both over the body and heads, grown by 0.18 um,
+   and closes gaps under the 0.31 um EXTBlock spacing (EXTB.b).
+
+6.3 TopMetal1 spacing of abutted capacitors
+   Abutted 18 um cap_cmim units left 1.6 um between top plates against the
+   1.64 um rule. The pitch is 19.4 um, with Metal5 filled between the bottom
+   plates.
+
+6.4 MIM side over the kit's largest
+   The kit's cap_cmim stops at 30 um a side, and LVS compares w and l, so the
+   FVF capacitor of the vcii (36 um square) is four 18 um units in both
+   schematic and layout. The capacitance rises by about 1.4% through the
+   added edge.
+
+6.5 Smaller DRC faults
+   The gate-contact height differs between device sizes, so the Metal2 gate
+   buses sit higher and overlap the pads. Metal1 notches at the dummy gate
+   ties are filled, the n-wells are widened to the 0.62 um tie enclosure, and
+   via pads are raised to the minimum area.

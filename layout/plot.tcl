@@ -132,14 +132,7 @@ proc plot::render {library cell width} {
     if {![llength $all]} {
         error "plot: cell '$cell' has no shapes on the plotted layers"
     }
-    lassign [lindex $all 0] left bottom right top
-    foreach rect $all {
-        lassign $rect x0 y0 x1 y1
-        set left [expr {min($left, $x0)}]
-        set bottom [expr {min($bottom, $y0)}]
-        set right [expr {max($right, $x1)}]
-        set top [expr {max($top, $y1)}]
-    }
+    lassign [rules::extent $all] left bottom right top
     set inner [expr {$width - 2 * $margin}]
     if {$inner < 1} {
         error "plot: width $width leaves no room inside a margin of $margin"

@@ -8,26 +8,14 @@ namespace eval dctable {
     variable cases {0 10 24}
 }
 
-# Every "name = number" line of an ngspice log, as a dict.
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 proc dctable::figures {path} {
-    if {![file readable $path]} {
-        error "dctable: cannot read '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set result {}
-    foreach {line name value} [regexp -all -inline -line {^([A-Za-z_]\w*) = (\S+)\s*$} $text] {
-        dict set result $name $value
-    }
-    return $result
+    return [figures::read dctable $path]
 }
 
 proc dctable::value {figures name} {
-    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-        error "dctable: no figure '$name' in the log"
-    }
-    return [dict get $figures $name]
+    return [figures::value dctable $figures $name]
 }
 
 # corners: {name log ...}. Returns the reStructuredText of the table.
@@ -53,27 +41,7 @@ proc dctable::table {corners} {
         }
         lappend rows $row
     }
-    set widths {}
-    foreach cell [lindex $rows 0] {
-        lappend widths 0
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row $rows number [lsearch -all [lrepeat [llength $rows] x] x] {
-        lappend lines [join [lmap cell $row width $widths {format "%-*s" $width $cell}] "  "]
-        if {$number == 0} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines "\n"]
+    return [figures::table $rows]
 }
 
 if {[info exists ::argv0] && [file tail [info script]] eq [file tail $::argv0]} {
@@ -88,9 +56,12 @@ if {[info exists ::argv0] && [file tail [info script]] eq [file tail $::argv0]} 
         puts "DC levels"
         puts "========="
         puts ""
+        puts "Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] by make dc-levels."
+        puts ""
         puts "The table gives the mean level of each node over the last clock period of"
-        puts "the whole readout on schematics, at x = 0.9 and Cp of 0, 10 and 24 pF. Each"
-        puts "column names its corner and the Icorr that the loop settled to."
+        puts "the whole readout, with the extracted output core and the other blocks on"
+        puts "schematics, at x = 0.9 and Cp of 0, 10 and 24 pF, 40 us from the bench"
+        puts "start. Each column names its corner and the Icorr that the loop settled to."
         puts ""
         puts $table
     } message]} {

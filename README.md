@@ -22,7 +22,7 @@ Differential Capacitance Sensors" (Sensors 2019, 19(16), 3545), section 3.
  VCII1 --XB--> VCII5 ------------------------------> node B --Rg--> VRG
  VCII2 --XB--> VCII3 --> VCII4 --------------------> node B
                           VCII4 Z -----------------> VOUT (5 pF)
- servo: senses EXC against VMID, returns a slow DC current into EXC
+ servo: filters EXC, compares it with VMID, returns a proportional current into EXC
  bias:  IREF (10 uA) --> NB, NC, PB, PC, VMID, 8 uA and 10 uA sinks
 ```
 
@@ -73,8 +73,13 @@ on the items listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make run` | simulates the readout at typical and prints its amplitudes at Cp = 0 and 10 pF |
-| `make check` | everything CI runs: the tcltest suite, `signoff run` on every configuration in signoff/, and the pending list |
+| `make check` | everything CI runs: the tcltest suite, the drawn core and its rule measures, `signoff run` on every configuration in signoff/, and the pending list |
 | `make test` | the tcltest suite of the Tcl measurements alone |
+| `make layout` | draws the output core with Magic into build/layout/outcore.gds |
+| `make rules` | measures LU.b and the wide-line spacing on the drawn core (layout/rules.tcl) |
+| `make plot` | rewrites doc/outcore_layout.png from the drawn core |
+| `make long` | runs 300 us of the readout from the bench start at each corner, clock on time and 0.37 ns late, into doc/long_runs.rst |
+| `make crossings` | runs each block's shortest bench at the crossing corners into doc/crossings.rst |
 | `make dc-levels` | rewrites doc/dc_levels.rst from the dclevels bench at three corners |
 | `make decks` | rewrites the generated loop-margin benches yloop.sp and fvf.sp |
 | `make lock` | copies the locked limits from ../shared/lock |
@@ -89,6 +94,7 @@ runs `make check`.
 | circuit/ | one SPICE subcircuit a block, and the top ancvcx |
 | benches/ | ngspice decks and their shared stimulus fixture.sp |
 | tools/ | Tcl measurements run as bench posts, and the deck and table generators |
+| layout/ | Magic Tcl script of the output core, its marker pass, the rule measures and the plot writer |
 | tests/ | tcltest files, tests/cases/ (inputs written here) and tests/faults/ (planted bugs) |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
-| doc/ | datasheet, design review, failure log, DC levels |
+| signoff/ | the configurations (ancvcx.toml, outcore.toml, crossings/ outside CI), the copies of the locked limits, and pending |
+| doc/ | datasheet, design review, failure log, DC levels, long runs, crossings, layout plot |
