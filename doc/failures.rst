@@ -199,8 +199,12 @@ scratch runs unless a project bench is named.
    the sample of seed 8 did not either: gmin and source stepping both failed
    on the operating point that holds the .ic state. More gmin and source
    steps, more iterations or another gmin did not help. With the settled Cint
-   start of 5.10 seeds 1 to 13 at ss_cold converge, seed 8 among them. The
-   whole signoff run of 60 samples is the record.
+   start of 5.10 seeds 1 to 13 at ss_cold converge, seed 8 among them. In
+   the CI run of 2026-12-24 all 60 samples ran, but the tt sample of seed 6
+   reached its operating point only through ngspice's transient fallback
+   after gmin and source stepping failed. Its offset (-0.20% FS) lies among
+   the others, but its start is not a converged operating point, and the
+   cause is not found yet.
 
 5.12 Output tail at ff_hot
    At ff_hot VOUT still moves 1.3 mV at 40% of the half (x = -0.9), against a

@@ -28,39 +28,55 @@ Differential Capacitance Sensors" (Sensors 2019, 19(16), 3545), section 3.
 
 ## Results
 
-The table below is spec/table.md of the CI run of 2026-12-23 (`bash .ci/run`
-on a clean clone of commit "Keep the DC table test logs as text cases", which
-ended SIGNOFF OPEN). Every figure comes from schematics with estimated wire
-loads, at the three locked corners. None comes from an extracted layout or
-from the model. Rows that still miss are listed with their figures in
+The tables below are spec/table.md of the CI run of 2026-12-24 (`bash .ci/run`
+on a clean clone of commit "Pending list: settling at ff_hot and speed with
+their attempts", which passed: signoff/ancvcx.toml ended SIGNOFF OPEN and
+signoff/outcore.toml SIGNOFF PASS). Every whole-readout figure comes from the
+extracted output core with the other blocks on schematics with estimated wire
+loads, at the three locked corners; signoff names such a run "on the
+schematic" because not every block is drawn. The block-bench rows of the Y
+loop, the servo and the integrator gain come from schematics, and the FVF row
+holds the extracted core's VCII4 and VRG buffers beside the integrator's FVF
+on its schematic. None comes from the model.
+Rows that still miss are listed with their figures and attempts in
 signoff/pending, which CI prints.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 105.31 | mV | tt | 105.31 | 105.31 | met on the schematic |
-| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 96.775 | mV | ff_hot | 96.775 | 114.32 | met on the schematic |
-| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | 4.0986 | % | ss_cold | -0.12755 | 4.0986 | missed on the schematic |
-| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0536 | %FS | ff_hot | 0.0241 | 0.0536 | met on the schematic |
-| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.362 | mV | ff_hot | 5.362 | 6.333 | met on the schematic |
-| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 |  | %FS |  |  |  | not measured |
-| Output settling to 1% after each edge, share of the half period | at most 40 | 100 | % | ss_cold | 32.92 | 100 | missed on the schematic |
-| Phase margin of the regulated Y loop, worst instance and load | at least 50 | 59.718 | deg | ff_hot | 59.718 | 82.829 | met on the schematic |
-| Phase margin of the FVF buffer, worst instance and load | at least 50 | 76.957 | deg | ff_hot | 76.957 | 83.533 | met on the schematic |
-| Phase margin of the common-plate servo loop | at least 45 | 49.535 | deg | ff_hot | 49.535 | 51.467 | met on the schematic |
-| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 55 | us | ss_cold | 40 | 55 | met on the schematic |
-| Recovery to 1% after a 5 pF step of Cp, both directions | at most 100 | 20 | us | tt | 20 | 20 | met on the schematic |
-| Overshoot of the amplitude after a 5 pF step of Cp | at most 10 | 0.45 | % | ss_cold | 0 | 0.45 | met on the schematic |
-| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.60491 | mA | tt | 0.60491 | 0.60491 | met on the schematic |
+| Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 106.07 | mV | tt | 106.07 | 106.07 | met on the schematic |
+| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 97.621 | mV | ff_hot | 97.621 | 115.44 | met on the schematic |
+| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | -0.36996 | % | ff_hot | -0.36996 | -0.1531 | met on the schematic |
+| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0543 | %FS | ff_hot | 0.0183 | 0.0543 | met on the schematic |
+| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.399 | mV | ff_hot | 5.399 | 6.4035 | met on the schematic |
+| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 | -0.60488 | %FS | ss_cold, 3sigma of 30 samples | -0.60488 | 0.55787 | met on the schematic |
+| Output settling to 1% after each edge, share of the half period | at most 40 | 44.26 | % | ff_hot | 32.04 | 44.26 | missed on the schematic |
+| Phase margin of the regulated Y loop, worst instance and load | at least 50 | 59.69 | deg | ff_hot | 59.69 | 82.981 | met on the schematic |
+| Phase margin of the FVF buffer, worst instance and load | at least 50 | 76.627 | deg | ff_hot | 76.627 | 83.533 | met on the schematic |
+| Phase margin of the common-plate servo loop | at least 45 | 52.104 | deg | ss_cold | 52.104 | 55.726 | met on the schematic |
+| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 55 | us | ss_cold | 35 | 55 | met on the schematic |
+| Recovery to 1% after a 5 pF step of Cp, both directions | at most 100 | 25 | us | ss_cold | 20 | 25 | met on the schematic |
+| Overshoot of the amplitude after a 5 pF step of Cp | at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.59705 | mA | tt | 0.59705 | 0.59705 | met on the schematic |
 | Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 |  | % |  |  |  | not measured |
 | Model linearity error, x from -0.9 to 0.9 | at most 0.5 |  | %FS |  |  |  | not measured (stretch) |
 | Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 |  | % |  |  |  | not measured (stretch) |
 | Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA | at least 300 | 792.75 | V/V | ff_hot | 792.75 | 1711.5 | met on the schematic |
+| Plate mean from VMID at the end of power-up, Cp = 0 and 10 pF, worse case | at most 150 | 74.424 | mV | ss_cold | 7.21 | 74.424 | met on the schematic |
 
-That CI run took 1657 s of wall time on 8 cores, most of it in the offset
-row's 60 mismatch runs, linearity and start-up. A 100 us transient of the
-whole readout (`make run`, two runs of 50 us) takes 182 s of one core
-(measured with /usr/bin/time on 2026-12-23). The aim is 60 s, and
-signoff/pending carries the miss.
+The drawn core, judged alone in signoff/outcore.toml on its extracted netlist,
+has zero DRC errors, matches its schematic in LVS, and gives this row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output-core amplitude for the plate currents of x = 0.9, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 118.23 | mV | ss_cold | 100.46 | 118.23 | met |
+
+That CI run took 1289 s of wall time on 8 cores. A 100 us transient of the
+whole readout from the bench start at tt, with the extracted core, takes 133 s
+of one core (measured with /usr/bin/time on 2026-12-24 on an otherwise idle
+machine). The aim is 60 s, and signoff/pending carries the miss with its
+attempts. doc/long_runs.rst records 300 us runs from the bench start at every
+corner, doc/crossings.rst each block's shortest bench at the crossing corners,
+and doc/failures.rst the failures met on the way.
 
 ## Using it
 
