@@ -162,6 +162,12 @@ proc row {prefix type w l x0 pitch y names} {
     return $placed
 }
 
+# source and drain tracks of a row, 0.9 um apart around its centre line
+proc tracks {y count} {
+    set offsets [lrange {-2.7 -1.8 -0.9 0.0 0.9 1.8 2.7} 0 [expr {$count - 1}]]
+    return [lmap offset $offsets {expr {$y + $offset}}]
+}
+
 # ------------------------------------------------------------------------------
 # Conveyor cell
 # ------------------------------------------------------------------------------
@@ -264,7 +270,7 @@ proc vcii_cell {} {
 
     set yns [expr {$yt2 + 0.3 + 1.0 + 4.0}]
     set ns [row ns n 8 2 2.0 4.0 $yns {dummy MYB MAN MBN MBN MAN MYB dummy}]
-    lassign [list [expr {$yns - 2.7}] [expr {$yns - 1.8}] [expr {$yns - 0.9}] $yns] sAVSS sys san sbn
+    lassign [tracks $yns 4] sAVSS sys san sbn
     foreach {name role} $ns {
         sd $name S $sAVSS
         switch $role {
@@ -280,13 +286,7 @@ proc vcii_cell {} {
 
     set ync [expr {$yns + 4.0 + 0.6 + 1.6 + 4.0}]
     set nc [row nc n 8 1 2.0 4.0 $ync {dummy MYC MANC MBNC MBNC MANC MYC dummy}]
-    set cAVSS [expr {$ync - 2.7}]
-    set cys   [expr {$ync - 1.8}]
-    set can   [expr {$ync - 0.9}]
-    set cbn   $ync
-    set cY    [expr {$ync + 0.9}]
-    set cXA   [expr {$ync + 1.8}]
-    set cXB   [expr {$ync + 2.7}]
+    lassign [tracks $ync 7] cAVSS cys can cbn cY cXA cXB
     foreach {name role} $nc {
         switch $role {
             dummy { sd $name S $cAVSS; sd $name D $cAVSS; gatetie $name S }
@@ -309,13 +309,7 @@ proc vcii_cell {} {
     # cascodes of the Y-to-X mirror
     set ypc [expr {$nwb + 1.6 + 4.0}]
     set pc [row pc p 8 1 2.0 4.0 $ypc {dummy MDC MAPC MBPC MBPC MAPC MDC dummy}]
-    set qAVDD [expr {$ypc - 2.7}]
-    set qdp   [expr {$ypc - 1.8}]
-    set qap   [expr {$ypc - 0.9}]
-    set qbp   $ypc
-    set qD    [expr {$ypc + 0.9}]
-    set qXA   [expr {$ypc + 1.8}]
-    set qXB   [expr {$ypc + 2.7}]
+    lassign [tracks $ypc 7] qAVDD qdp qap qbp qD qXA qXB
     foreach {name role} $pc {
         switch $role {
             dummy { sd $name S $qAVDD; sd $name D $qAVDD; gatetie $name S }
@@ -354,10 +348,7 @@ proc vcii_cell {} {
     # Y-to-X mirror, 18 um units
     set ypm [expr {$buspcx + 1.2 + 9.0}]
     set pm [row pm p 18 6 4.0 8.0 $ypm {dummy MD MAP MBP MBP MAP MD dummy}]
-    set mAVDD [expr {$ypm - 2.7}]
-    set mdp   [expr {$ypm - 1.8}]
-    set map   [expr {$ypm - 0.9}]
-    set mbp   $ypm
+    lassign [tracks $ypm 4] mAVDD mdp map mbp
     foreach {name role} $pm {
         sd $name S $mAVDD
         switch $role {
