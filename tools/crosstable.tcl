@@ -313,7 +313,8 @@ proc crosstable::document {cornerpath limitpaths cases} {
         "" \
         "The bias, clkbuf and excite cells have no bench of their own and are judged" \
         "by the shortest benches of the whole readout. The supply current is held to" \
-        "its limit at tt only, so it is recorded here and not judged." \
+        "its limit at tt only, so it is recorded here and not judged. These runs" \
+        "simulate every block from its schematic, the output core included." \
         "" \
         $readouttable \
         "" \
