@@ -17,10 +17,15 @@ run:
 # everything that CI runs
 check: test layout rules signoff pending
 
-test:
+test: build/model/ancvcx.osdi
 	tclsh tests/all.tcl
 
-signoff:
+# Verilog-A model of the readout, loaded by every simulation of signoff
+build/model/ancvcx.osdi: model/ancvcx.va
+	mkdir -p build/model
+	openvaf -o $@ $<
+
+signoff: build/model/ancvcx.osdi
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -111,3 +116,36 @@ crossing-%:
 
 clean:
 	rm -rf build spec
+
+# supply current of each block at tt, written into doc/
+.PHONY: supply-blocks
+
+supply-blocks: build/layout/outcore.gds
+	rm -rf build/blocksupply build/sim/blocksupply
+	mkdir -p build/blocksupply
+	tclsh tools/blocksupply.tcl netlist build/blocksupply
+	signoff sim signoff/ancvcx.toml blocksupply --corner tt --out build/sim/blocksupply
+	tclsh tools/blocksupply.tcl table build/sim/blocksupply/spec/blocksupply/tt/run.log > build/blocksupply/supply_blocks.rst
+	mv build/blocksupply/supply_blocks.rst doc/supply_blocks.rst
+
+# VOUT and the clock at x = +-0.9, tt, for the datasheet
+WAVEFORM_RUN := signoff sim signoff/ancvcx.toml waveform --corner tt --out build/sim/waveform
+
+.PHONY: curves
+
+curves: build/layout/outcore.gds
+	rm -rf build/sim/waveform
+	$(WAVEFORM_RUN)
+	tclsh tools/waveplot.tcl -run "$(WAVEFORM_RUN)" build/sim/waveform/spec/waveform/tt doc/waveform.png
+
+doc/outcore_layout.png: tools/png.tcl
+
+# output noise estimate at tt from .noise at the DC state of a clock half
+.PHONY: noise
+
+noise: build/layout/outcore.gds
+	rm -rf build/sim/noise
+	mkdir -p build/noise
+	signoff sim signoff/ancvcx.toml noise --corner tt --out build/sim/noise
+	tclsh tools/noise.tcl build/sim/noise/spec/noise/tt > build/noise/noise.rst
+	mv build/noise/noise.rst doc/noise.rst

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] gds.tcl]
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools png.tcl]
 
 namespace eval plot {
 
@@ -35,31 +36,13 @@ namespace eval plot {
 # PNG
 # ------------------------------------------------------------------------------
 
-proc plot::chunk {type data} {
-    set crc [zlib crc32 $type$data]
-    return [binary format I [string length $data]]$type$data[binary format I $crc]
-}
-
-# An 8-bit RGB image from 'pixels', width * height * 3 bytes, top row first.
-# Every row is stored with filter 0.
+# Messages keep the name of this tool.
 proc plot::png {width height pixels {text {}}} {
-    set stride [expr {3 * $width}]
-    if {$width < 1 || $height < 1 || [string length $pixels] != $stride * $height} {
-        error "plot: $width x $height pixels need [expr {max($stride * $height, 0)}] bytes,\
-            got [string length $pixels]"
+    try {
+        return [png::rgb $width $height $pixels $text]
+    } on error {message} {
+        error [regsub {^png:} $message plot:]
     }
-    set raw ""
-    for {set row 0} {$row < $height} {incr row} {
-        append raw \x00 [string range $pixels [expr {$row * $stride}] [expr {($row + 1) * $stride - 1}]]
-    }
-    set out "\x89PNG\r\n\x1a\n"
-    append out [plot::chunk IHDR [binary format IIccccc $width $height 8 2 0 0 0]]
-    dict for {keyword value} $text {
-        append out [plot::chunk tEXt $keyword\x00$value]
-    }
-    append out [plot::chunk IDAT [zlib compress $raw 9]]
-    append out [plot::chunk IEND ""]
-    return $out
 }
 
 # ------------------------------------------------------------------------------

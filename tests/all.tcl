@@ -7,7 +7,7 @@ package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set scratch [file join [file dirname $here] build tcltest]
 file mkdir $scratch
-set log [file join $scratch tcltest.out]
+set log [file join $scratch tcltest.[pid].out]
 file delete -force $log
 tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $log {*}$argv
 tcltest::runAllTests
@@ -15,6 +15,7 @@ tcltest::runAllTests
 set channel [open $log r]
 set text [read $channel]
 close $channel
+file delete -force $log
 puts -nonewline $text
 
 # Each file prints its own count and runAllTests the sum, last.

@@ -17,50 +17,9 @@ namespace eval plottest {
 # Reading back
 # ------------------------------------------------------------------------------
 
-# Chunks {type data crc-ok} of a PNG after its signature.
-proc plottest::chunks {bytes} {
-    set result {}
-    set offset 8
-    while {$offset + 12 <= [string length $bytes]} {
-        binary scan $bytes @${offset}Iua4 length type
-        set data [string range $bytes [expr {$offset + 8}] [expr {$offset + 7 + $length}]]
-        binary scan $bytes @[expr {$offset + 8 + $length}]Iu crc
-        lappend result [list $type $data [expr {$crc == [zlib crc32 $type$data]}]]
-        incr offset [expr {12 + $length}]
-    }
-    return $result
-}
-
-# Rows of the decompressed image data, each a list of "rrggbb" pixels, with
-# the filter byte checked to be 0.
-proc plottest::rows {bytes} {
-    set idat ""
-    foreach chunk [plottest::chunks $bytes] {
-        lassign $chunk type data
-        switch -- $type {
-            IHDR {
-                binary scan $data IuIu width height
-            }
-            IDAT {
-                append idat $data
-            }
-        }
-    }
-    set raw [zlib decompress $idat]
-    set stride [expr {1 + 3 * $width}]
-    if {[string length $raw] != $stride * $height} {
-        return "[string length $raw] bytes of image data"
-    }
-    set result {}
-    for {set row 0} {$row < $height} {incr row} {
-        binary scan $raw @[expr {$row * $stride}]cuH* filter line
-        if {$filter != 0} {
-            return "filter $filter on row $row"
-        }
-        lappend result [regexp -all -inline {.{6}} [string range $line 0 [expr {6 * $width - 1}]]]
-    }
-    return $result
-}
+# The PNG readers are shared with chart.test.
+interp alias {} plottest::chunks {} helpers::pngChunks
+interp alias {} plottest::rows {} helpers::pngRows
 
 # "rrggbb" of 'hex' blended over 'under' with weight 'alpha'.
 proc plottest::blend {under hex alpha} {
