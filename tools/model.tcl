@@ -14,7 +14,7 @@ namespace eval model {
     # Model runs start from the operating point with the loop at its clamp, so
     # they run 40 periods and read the last one.
     variable modelStop   200e-6
-    variable readoutStop 25e-6
+    variable readoutStop 50e-6
     variable period      5e-6
 
     # Largest change of the model amplitude over the last two periods (%)
@@ -108,12 +108,15 @@ echo "core_tau = $&tau"
 
 # One conveyor: Y current steps with both X outputs held at the Y level,
 # then XA moved around the level of node B for rx and alpha, then Z loaded.
+# The plate current's lag is taken with the load that Y sees in the readout:
+# its 2 pF pad and C1 in series with the rest of the plate (x = 0, 10 pF).
 proc model::vciiDeck {header netlist level} {
     variable iplate
     set body [join [list [bias I8 I10] \
         "VI8    I8    AVDD 0" \
         "VI10   I10   AVDD 0" \
         "IY     0     Y    dc 0 pulse(-$iplate $iplate 1u 5n 5n 10u 20u)" \
+        "CY     Y     0    8.9p" \
         "VXA    XA    0    1.1" \
         "VXB    XB    0    1.1" \
         "IZ     0     Z    0" \
