@@ -149,3 +149,25 @@ noise: build/layout/outcore.gds
 	signoff sim signoff/ancvcx.toml noise --corner tt --out build/sim/noise
 	tclsh tools/noise.tcl build/sim/noise/spec/noise/tt > build/noise/noise.rst
 	mv build/noise/noise.rst doc/noise.rst
+
+# ------------------------------------------------------------------------------
+# Long sweeps on the model
+# ------------------------------------------------------------------------------
+
+.PHONY: sweep-linearity sweep-cp
+
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+# x at Cp = 10 pF, or Cp at x = 0.9, written into doc/. A failed corner stops
+# no other and is recorded in the document, and the target then fails.
+sweep-linearity sweep-cp: sweep-%: build/model/ancvcx.osdi build/layout/outcore.gds
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	    echo "== sweep_$* $$corner"; \
+	    rm -rf build/sim/sweep_$*_$$corner; \
+	    signoff sim signoff/ancvcx.toml sweep_$* --corner $$corner \
+	        --out build/sim/sweep_$*_$$corner || status=1; \
+	done; \
+	tclsh tools/sweeps.tcl $* doc/sweep_$*.rst doc/sweep_$*.png \
+	    $(foreach corner,$(SWEEP_CORNERS),$(corner) build/sim/sweep_$*_$(corner)/spec/sweep_$*/$(corner)) \
+	    || status=1; \
+	exit $$status
