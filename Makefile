@@ -54,6 +54,10 @@ plot: doc/outcore_layout.png
 doc/outcore_layout.png: build/layout/outcore.gds layout/plot.tcl layout/gds.tcl layout/rules.tcl
 	tclsh layout/plot.tcl build/layout/outcore.gds $@ 1200
 
+# loop-margin benches, generated
+decks:
+	tclsh tools/stability_decks.tcl benches
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -55,8 +55,13 @@ XMRKC rns  NC   rki   AVSS sg13_hv_nmos w=1u   l=1u
 XMRKO ry   kb   rns   AVSS sg13_hv_nmos w=1u   l=0.5u
 XMRKD AVDD k    rns   AVSS sg13_hv_nmos w=1u   l=0.5u
 
-* plate and pad at quarter scale, 21 pF / 4
-XCRY  ry   AVSS cap_cmim w=59.2u l=59.2u
+* load of the replica Y, sized for timing
+* The replica's detector adds about 18 ns that VCII1 does not have, so the Y
+* load is much less than the plate at quarter scale. 22 um brings PHD to node A
+* with the plate currents: the amplitude at x = 0.5 lies within 0.3% of
+* 2*Rg*Iref*x at the three corners, where the quarter-scale plate (59.2 um)
+* left it 2 to 2.8% low.
+XCRY  ry   AVSS cap_cmim w=22u l=22u
 
 * regulated Y input
 XMYC  ry   NC   rys   AVSS sg13_hv_nmos w=4u    l=1u

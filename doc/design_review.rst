@@ -25,8 +25,9 @@ runs at every corner in CI unless its row names fewer.
 3    cpstep measured the stimulus (18% jump, 5.2 pC dump)        breaks rows      Per-period amplitude, recovery to the last period outside     cpstep bench with tools/cpstep.tcl; tests/cpstep.test
                                                                                   1%, overshoot opposite the jump, step capacitor precharged
                                                                                   to VMID and joined at a VMID crossing
-4    Edge skew at node A worth 1.2 to 2.6% of gain               risk             XREF steered by PHD/PHDB from a replica of the Y-to-XA path   amplitude_tt; replica delay against a real vcii in the
-                                                                                  in clkbuf                                                     clkbuf block bench; model_agreement is pending
+4    Edge skew at node A worth 1.2 to 2.6% of gain               risk             XREF steered by PHD/PHDB from a replica of the Y-to-XA path   model bench (lags of XREF and of the plate currents from
+                                                                                  in clkbuf, its Y load sized so that PHD meets the plate       block runs, model_agreement); amplitude_tt; failure log
+                                                                                  currents at node A                                            4.8
 5    DC levels did not fit (VRG mid-rail, Cint out of            breaks function  Level-shifted FVFs, Rint = 30 kOhm, Cint = 20 pF returned     amplitude at ss_cold; doc/dc_levels.rst from the dclevels
      compliance at ss, 3.0 V)                                                     to AVDD                                                       bench (make dc-levels)
 6    Integrator leak of 4 MOhm gave cp_error near -6%            breaks row       Cascoded legs, DC loop gain at least 300                      integrator_dc_gain row (intgain bench, >= 300); cp_error

@@ -95,6 +95,20 @@ scratch runs unless a project bench is named.
    91 to 101 ns against the conveyor's 42 to 67 ns. A resistor-fed inverter
    that holds the replica X node at its threshold gives about 50 ns at tt.
 
+4.8 Reference 18 to 24 ns behind the plate currents
+   The model bench measures the lag of XREF's current behind CLK in a run of
+   the clock buffer and both excite cells, and the lag of the plate currents
+   through XEXC and a conveyor loaded as in the readout. XREF lagged by 56 ns
+   at tt (47 and 70 ns at ss_cold and ff_hot) against 37 ns (32 and 46 ns),
+   and the amplitude at x = 0.5 read 2.2% below 2·Rg·Iref·x (2.0% at ss_cold,
+   2.8% at ff_hot). The replica's Y carried the plate and pad at quarter
+   scale, grounded, but the plate reaches VCII1's Y in series with the rest
+   of the sensor, and the replica's detector adds about 18 ns of its own.
+   The replica's Y load is now 22 um instead of 59.2 um, which brings XREF to
+   30 ns (26 and 39 ns) and the amplitude at x = 0.5 within 0.3% of
+   2·Rg·Iref·x at the three corners (model bench's readout run, with the
+   extracted core).
+
 5. Whole readout
 ----------------
 

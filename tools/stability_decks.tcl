@@ -148,8 +148,12 @@ proc decks::smallest {vectors} {
 set currents {m113 -11.3u  m95 -9.5u  z 0  p95 9.5u  p113 11.3u}
 set loads    {0p2 0.2p  2p 2p  10p 10p  21p 21p}
 
+# replica of the clock buffer: case name and CLK level, which steers the
+# replica's quarter-scale plate current into or out of its Y
+set replicas {replica_hi {vdd}  replica_lo 0}
+
 proc yloop {directory} {
-    global currents loads
+    global currents loads replicas
     set cases {}
     foreach {current iy} $currents {
         foreach {load cy} $loads {
@@ -157,6 +161,7 @@ proc yloop {directory} {
         }
     }
     set count [expr {[llength $cases] / 3}]
+    set replicaCount [expr {[llength $replicas] / 2}]
 
     decks::start "yloop: phase margin of the regulated Y loop over Iy and Cy" \
         yloop.sp "Regulated Y loop margin, every load"
@@ -170,7 +175,8 @@ proc yloop {directory} {
     }
     decks::blank
     decks::put {.include ../circuit/bias.sp
-.include ../circuit/vcii.sp}
+.include ../circuit/vcii.sp
+.include ../circuit/clkbuf.sp}
     decks::blank
     decks::comment {supply and output levels}
     decks::cards {
@@ -194,6 +200,17 @@ proc yloop {directory} {
         }]
         decks::blank
     }
+    foreach {name level} $replicas {
+        incr k
+        decks::comment "case $k: clock buffer replica, CLK at $level"
+        decks::cards [string cat [decks::bias $k] {
+            VCLK$k clk$k 0 $level
+            IYAC$k 0 xc$k.ry dc 0 ac 1
+            IGAC$k 0 xc$k.rg dc 0 ac 0
+            XC$k AVDD 0 clk$k ph$k phb$k phd$k phdb$k nb$k nc$k pb$k pc$k clkbuf
+        }]
+        decks::blank
+    }
 
     # analyses
     decks::put {.control
@@ -205,23 +222,35 @@ op}
     for {set k 1} {$k <= $count} {incr k} {
         decks::put {let a$k = v(xv$k.g)/v(y$k)}
     }
+    for {set k [expr {$count + 1}]} {$k <= $count + $replicaCount} {incr k} {
+        decks::put {let a$k = v(xc$k.rg)/v(xc$k.ry)}
+    }
     decks::blank
     decks::comment {return half, injection at G}
     set on {}
     set off {}
-    for {set k 1} {$k <= $count} {incr k} {
+    for {set k 1} {$k <= $count + $replicaCount} {incr k} {
         lappend off iyac$k
         lappend on igac$k
     }
     decks::inject $on $off
     decks::blank
     decks::comment {loop gain, crossover and margin of each case}
-    decks::put {let pm_all = vector($count)}
+    set total [expr {$count + $replicaCount}]
+    decks::put {let pm_all = vector($total)}
     set k 0
     foreach {name iy cy} $cases {
         set index $k
         incr k
         decks::put {let loop$k = -$forward.a$k*v(y$k)/v(xv$k.g)}
+        decks::margin $name loop$k
+        decks::put {echo "pm_$name = $&pm_$name"
+let pm_all[$index] = pm_$name}
+    }
+    foreach {name level} $replicas {
+        set index $k
+        incr k
+        decks::put {let loop$k = -$forward.a$k*v(xc$k.ry)/v(xc$k.rg)}
         decks::margin $name loop$k
         decks::put {echo "pm_$name = $&pm_$name"
 let pm_all[$index] = pm_$name}
