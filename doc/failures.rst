@@ -106,8 +106,9 @@ scratch runs unless a project bench is named.
    of the sensor, and the replica's detector adds about 18 ns of its own.
    The replica's Y load is now 22 um instead of 59.2 um, which brings XREF to
    30 ns (26 and 39 ns) and the amplitude at x = 0.5 within 0.3% of
-   2·Rg·Iref·x at the three corners (model bench's readout run, with the
-   extracted core).
+   2·Rg·Iref·x at the three corners (the model bench's readout deck, run at
+   each corner with the new load and the extracted core). The settling row
+   moved with it, see 5.12.
 
 5. Whole readout
 ----------------
@@ -228,7 +229,10 @@ scratch runs unless a project bench is named.
    it to Icorr through the half. The servo is not the cause (its current moves
    14 nA within the half in a run of its own). Cint of 30 pF instead of 20 pF
    gave 40.26% at ff_hot but 80 us of start-up at ss_cold instead of 55 us,
-   and was not kept. The row stays open in signoff/pending.
+   and was not kept. With the replica's Y load resized (4.8), ff_hot reads
+   36.89% but ss_cold 42.62% (x = +0.9), against 39.1% before. Loads of 26
+   and 30 um gave 42.19% and 41.76% at ss_cold, so the replica's timing alone
+   cannot hold both corners. The row stays open in signoff/pending.
 
 6. Output core layout
 ---------------------

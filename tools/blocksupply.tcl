@@ -10,13 +10,7 @@ namespace eval blocksupply {
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 proc blocksupply::slurp {path} {
-    if {![file readable $path]} {
-        error "blocksupply: cannot read '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [figures::text blocksupply $path]
 }
 
 proc blocksupply::spit {path text} {

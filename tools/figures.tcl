@@ -4,15 +4,21 @@
 
 namespace eval figures {}
 
-# Every "name = number" line of an ngspice log, as a dict. The tool name
-# prefixes each error.
-proc figures::read {tool path} {
+# Whole text of a file; the tool name prefixes the error.
+proc figures::text {tool path} {
     if {![file readable $path]} {
         error "$tool: cannot read '$path'"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+# Every "name = number" line of an ngspice log, as a dict. The tool name
+# prefixes each error.
+proc figures::read {tool path} {
+    set text [text $tool $path]
     set result {}
     foreach {line name value} [regexp -all -inline -line {^([A-Za-z_]\w*) = (\S+)\s*$} $text] {
         dict set result $name $value

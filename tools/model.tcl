@@ -255,24 +255,11 @@ let vstep = cint8 + 0.05
 set vc8 = $&cint8
 set vc8p = $&vstep
 echo "int_icorr_max = $&icmax"
-alter VCINT dc = $vc8
-op :centre
-alter VCINT dc = $vc8p
-op :higher
-alter VCINT dc = $vc8
-alter IA dc = 1u
-op :injected
-alter IA dc = 0
+@HIGH
 set supply = $&v(avdd)
 alter VPH dc = 0
 alter VPHB dc = $supply
-op :centre_low
-alter VCINT dc = $vc8p
-op :higher_low
-alter VCINT dc = $vc8
-alter IA dc = 1u
-op :injected_low
-alter IA dc = 0
+@LOW
 ac lin 1 10k 10k
 let cint = abs(imag(i(vcint)))/(2*pi*10k)
 let beta_high = abs(injected:i(vcint) - centre:i(vcint))/1u
@@ -295,6 +282,17 @@ echo "int_cint = $&cint"
 echo "int_tau = $&tau"
 echo "int_a0 = $&gain"
 }
+    set phase {
+alter VCINT dc = $vc8
+op :centre@
+alter VCINT dc = $vc8p
+op :higher@
+alter VCINT dc = $vc8
+alter IA dc = 1u
+op :injected@
+alter IA dc = 0}
+    set control [string map [list @HIGH [string map {@ {}} [string trim $phase]] \
+        @LOW [string map {@ _low} [string trim $phase]]] $control]
     return [deck "Integrator time constant and DC gain" $header $netlist $body $control]
 }
 
@@ -310,12 +308,7 @@ proc model::fixture {kind {path {}}} {
     if {$path eq ""} {
         set path [file join $root benches fixture.sp]
     }
-    if {![file readable $path]} {
-        error "model: cannot read '$path'"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [figures::text model $path] "\n"]
     set kept {}
     set top 0
     set instance 0
@@ -411,9 +404,7 @@ proc model::simulate {folder name text} {
     write [file join $folder $name.sp] $text
     set log [file join $folder $name.log]
     set status [catch {exec ngspice -b [file join $folder $name.sp] >& $log} message]
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [figures::text model $log]
     foreach pattern {{(?i)^\s*error\M} {(?i)simulation interrupted} {(?i)timestep too small}
             {(?i)no such (vector|variable)} {(?i)measure.*failed} {(?i)^warning: .*ignored}} {
         if {[regexp -line -- $pattern $output line]} {
@@ -428,9 +419,7 @@ proc model::simulate {folder name text} {
 
 # 'name value' points printed by the model and readout decks: x cp last previous.
 proc model::points {tool path label} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [figures::text $tool $path]
     set result {}
     foreach {line x cp last previous} [regexp -all -inline -line \
             "^$label (\\S+) (\\S+) (\\S+) (\\S+)\[ \t\]*\$" $text] {

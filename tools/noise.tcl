@@ -41,12 +41,7 @@ proc noise::number {path name point value} {
 
 # {names columns}, columns holding one list of values for each name.
 proc noise::raw {path} {
-    if {![file readable $path]} {
-        error "noise: cannot read '$path'"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [figures::text noise $path] \n]
 
     set count ""
     set points ""

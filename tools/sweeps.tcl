@@ -43,13 +43,7 @@ namespace eval sweeps {
 # ------------------------------------------------------------------------------
 
 proc sweeps::readText {path} {
-    if {![file readable $path]} {
-        error "sweeps: cannot read '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [figures::text sweeps $path]
 }
 
 proc sweeps::finite {value} {
