@@ -201,7 +201,7 @@ test sweeps-record-1 {three corners give a column each, a parameter table and a 
     }
     list $failed [lrange [split $text \n] 0 1] \
         [regexp -line {^Figure +tt +ss_cold +ff_hot$} $text] \
-        [regexp -line {^Linearity, x within ±0\.95 \(%FS\) +0\.5021 +0\.5021 +0\.5021$} $text] \
+        [regexp -line {^Linearity, x within \u00b10\.95 \(%FS\) +0\.5021 +0\.5021 +0\.5021$} $text] \
         [regexp -line {^rg \(kOhm\) +12\.103 +12\.103 +12\.103 +gain resistor$} $text] \
         [regexp {ss_cold \(ss, 3\.0 V, -40 C\) and ff_hot \(ff, 3\.6 V, 125 C\)} $flat] \
         [regexp {outcore extracted by Magic and bias and vcii on schematics} $flat] \

@@ -300,7 +300,7 @@ proc noise::figures {frequency densities} {
 proc noise::table {spectra} {
     variable parts
     variable aside
-    set rows [list {Part "nV/√Hz at 100 kHz" "uV rms, 1 kHz to 1 MHz" "uV rms, one reading"}]
+    set rows [list {Part "nV/\u221aHz at 100 kHz" "uV rms, 1 kHz to 1 MHz" "uV rms, one reading"}]
     set order [dict keys $parts]
     foreach part [dict keys [dict get $spectra parts]] {
         if {$part ni $order} {
@@ -400,6 +400,7 @@ if {[info exists ::argv0] && [file tail [info script]] eq [file tail $::argv0]} 
         if {[llength $::argv] != 1} {
             error "usage: tclsh tools/noise.tcl RUNDIR"
         }
+        fconfigure stdout -encoding utf-8
         puts [noise::document [lindex $::argv 0]]
     } message]} {
         puts stderr $message

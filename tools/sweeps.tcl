@@ -404,11 +404,11 @@ proc sweeps::linearityTables {corners} {
     set names [lmap corner $corners {dict get $corner name}]
     set rows [list [list Figure {*}$names]]
     foreach {label key format} [list \
-        "Full scale, fitted, x = 0.95 (mV)"  full_scale_mv   %.3f \
-        "Linearity, x within ±0.95 (%FS)"    error_all_pct   %.4f \
-        "Linearity, x within ±$inner (%FS)"  error_inner_pct %.4f \
-        "Gain against 2·Rg·Iref·x (%)"       gain_pct        %+.3f \
-        "Offset at x = 0 (mV)"               offset_mv       %+.3f] {
+        "Full scale, fitted, x = 0.95 (mV)"                  full_scale_mv   %.3f \
+        "Linearity, x within \u00b10.95 (%FS)"                 error_all_pct   %.4f \
+        "Linearity, x within \u00b1$inner (%FS)"               error_inner_pct %.4f \
+        "Gain against 2\u00b7Rg\u00b7Iref\u00b7x (%)"    gain_pct        %+.3f \
+        "Offset at x = 0 (mV)"                               offset_mv       %+.3f] {
         lappend rows [row $label $measured \
             "format $format \[dict get \$corner result $key\]"]
     }
@@ -514,7 +514,7 @@ proc sweeps::document {kind corners png} {
                 largest distance of a point from the line fitted over the same range, in\
                 percent of that line's full scale (its slope times the largest |x| of the\
                 range), as the specification's linearity row takes it. The gain compares\
-                the slope over the whole sweep with that of the ideal amplitude 2·Rg·Iref·x,\
+                the slope over the whole sweep with that of the ideal amplitude 2\u00b7Rg\u00b7Iref\u00b7x,\
                 with Rg and Iref of the same corner, and the offset is the amplitude at\
                 x~=~0. The table below gives these figures."] \
                 $figureTable \
