@@ -9,82 +9,294 @@ ancvcx stray-compensated capacitive readout
 --------------
 
 ancvcx reads a differential capacitive sensor, C1 = Cbl(1 + x) and
-C2 = Cbl(1 - x) with Cbl = 10 pF, on IHP SG13G2 with sg13_hv devices only. A
-square-wave current drives the common plate EXC. Second-generation voltage
-conveyors (VCII) take the plate currents I1 and I2 at low-impedance Y inputs.
-A loop compares I1 + I2 with a clocked reference 2Iref and adds a correction
-current Icorr to the excitation, so that the current taken by the stray Cp on
-EXC is supplied and I1 + I2 = 2Iref for any Cp in range. The output core forms
-I1 - I2 across Rg, and VOUT carries a square wave of amplitude 2·Rg·Iref·x
-whose phase against CLK is the sign of x. No switch touches the sensor nodes.
+C2 = Cbl(1 - x) with Cbl = 10 pF, on IHP SG13G2 with sg13_hv devices only,
+from one supply of 3.0 to 3.6 V over -40 to 125 C. A square-wave current
+drives the common plate EXC. Second-generation voltage conveyors (VCII) take
+the plate currents I1 and I2 at low-impedance Y inputs, so the stray
+capacitance Cp on EXC draws no current from them. A loop compares I1 + I2
+with a clocked reference 2Iref and adds a correction current Icorr to the
+excitation, which then supplies what Cp takes, and I1 + I2 = 2Iref for any Cp
+in range. The output core forms I1 - I2 across Rg, and VOUT carries a square
+wave of amplitude 2·Rg·Iref·x whose phase against CLK is the sign of x
+(VOUT is high in the high clock half when x > 0). No switch touches the
+sensor nodes. With Iref = 5 uA and Rg = 12 kOhm, full scale (x = 0.9) is
+108 mV.
 
-With Iref = 5 uA and Rg = 12 kOhm, full scale (x = 0.9) is 108 mV.
+The technique follows "A VCII-Based Stray Insensitive Analog Interface for
+Differential Capacitance Sensors" (Sensors 2019, 19(16), 3545), section 3.
+
+The signal paths are shown below.
+
+::
+
+    CLK --> clkbuf --PH/PHB--> XEXC (8 uA + Icorr, steered) --> EXC --+-- C1 --> CIN1 --> VCII1 --XA--+
+                 |                                                    +-- C2 --> CIN2 --> VCII2 --XA--+
+                 +--PHD/PHDB--> XREF (2Iref, steered) -----------------------------------------------> node A
+                                                                                                      |
+                     Icorr <-- Rint <-- FVF <-- Cint <-- steered legs of VCII6 (integrator) <---------+
+
+    VCII1 --XB--> VCII5 -----------------> node B --Rg--> VRG
+    VCII2 --XB--> VCII3 --> VCII4 -------> node B
+                            VCII4 Z -----> VOUT (5 pF)
+    servo: filters EXC against VMID and returns a proportional current into EXC
+    bias:  IREF (10 uA) --> NB, NC, PB, PC, VMID, 8 uA and 10 uA sinks
+
+The readout contains no logic. The clock comes from outside through CLK, the
+clock buffer is made of sg13_hv inverters in the analog netlist, and nothing
+is synthesised. The output is the modulated square wave itself, so the
+system demodulates it downstream. On-chip synchronous demodulation into the
+downstream ADC is planned as future work and is not part of this release.
 
 2. Ports
 --------
 
 The top cell ancvcx has the ports below.
 
-=======  =========  ===================================================
+=======  =========  ======================================================
 Port     Direction  Use
-=======  =========  ===================================================
+=======  =========  ======================================================
 AVDD     supply     3.0 to 3.6 V
 AVSS     ground     0 V
-IREF     input      10 uA reference current into the IP
+IREF     input      10 uA reference current into the IP, near 0.8 V
 CLK      input      200 kHz, 50% duty, 0 to AVDD
-EXC      output     drives the sensor's common plate
+EXC      output     drives the sensor's common plate, where Cp lies
 CIN1     input      outer plate of C1, virtual ground near 1.1 V
 CIN2     input      outer plate of C2, virtual ground near 1.1 V
-VOUT     output     amplitude 2·Rg·Iref·x, DC near AVDD - 1.2 V, 5 pF load
-=======  =========  ===================================================
+VOUT     output     amplitude 2·Rg·Iref·x, DC level near 2.1 V at 3.3 V
+=======  =========  ======================================================
 
-3. Blocks
----------
+3. Operating conditions
+-----------------------
 
-Each block is one hand-written SPICE subcircuit in circuit/.
+The figures of this datasheet hold under the conditions below, which are
+those of the test fixture (benches/fixture.sp).
 
-===========  =========  ================================================================
-Cell         Instances  Function
-===========  =========  ================================================================
-bias         1          IREF mirror, NB/NC/PB/PC gate bus for 5 uA units, VMID, 8 and
-                        10 uA sinks for the excite inputs
-clkbuf       1          PH/PHB from CLK, PHD/PHDB delayed by a quarter-scale replica of
-                        the vcii Y-to-XA path
-excite       2          cascoded source and sink, each steered by a pair: XEXC drives EXC
-                        with 8 uA + Icorr, XREF drives node A with 2Iref
-vcii         5          regulated common-gate Y input (20 uA), wide-swing PMOS mirror to
-                        two inverting X outputs, folded FVF from XA to Z
-integrator   1          VCII6 with push-pull inverting and non-inverting legs (beta6 =
-                        0.2), steered onto Cint = 20 pF, level-shifted FVF into
-                        Rint = 30 kOhm, Icorr clamp near 16 uA
-servo        1          two-pole rhigh filter of EXC (20 and 6.5 MOhm) against a copy fed
-                        from VMID, degenerated NMOS pair, proportional current of about
-                        1 uS into EXC; the plate capacitance integrates it
-outcore      1          VCII3, VCII4, VCII5, Rg = 12 kOhm (rppd) to VRG, folded-FVF
-                        VRG reference, VCII4's Z drives VOUT; drawn in layout/outcore.tcl
-                        (doc/outcore_layout.png) and simulated extracted
-===========  =========  ================================================================
+=====================  =================================================
+Condition              Value
+=====================  =================================================
+Supply AVDD            3.0 to 3.6 V
+Temperature            -40 to 125 C
+IREF                   10 uA from a source of 10 MOhm
+CLK                    200 kHz, 50% duty, 5 ns edges through 200 Ohm
+Sensor                 Cbl = 10 pF, x from -0.95 to 0.95
+Stray Cp on EXC        0 to 20 pF (within 3% up to 27.3 pF, section 5)
+Pads                   2 pF on each of EXC, CIN1 and CIN2
+VOUT load              5 pF
+=====================  =================================================
+
+The sign-off corners are tt (typical process, 3.3 V, 27 C), ss_cold (slow
+process, 3.0 V, -40 C, resistors and capacitors at their worst case) and
+ff_hot (fast process, 3.6 V, 125 C, resistors and capacitors at their best
+case).
 
 4. Electrical characteristics
 -----------------------------
 
-The figures are given in README.md, taken from the CI run's spec/table.md.
-Every whole-readout figure comes from schematics with estimated wire loads
-for bias, clkbuf, excite, vcii, integrator and servo, and from the extracted
-output core. The core's own row (core_amplitude) comes from the extracted core
-alone. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors
-and capacitors wcs) and ff_hot (ff, 3.6 V, 125 C, bcs). doc/crossings.rst
-gives each block's shortest bench at the crossing corners, and
-doc/long_runs.rst the 300 us runs from the bench start.
+The characteristics below are the figures of the CI run of 2026-12-24
+(``bash .ci/run`` with an empty HOME on a clean clone of the commit "Non-ASCII
+signs in the sweep and noise generators written as escapes, and their output
+as UTF-8", 1607 s on 8 cores). Each value gives the least and the greatest
+figure over the corners tt, ss_cold and ff_hot (offset over 30 mismatch
+samples at tt and ss_cold; supply current at tt alone). The source column
+says what was simulated: readout is the whole readout with the extracted
+output core and every other block on its schematic with estimated wire loads,
+schematic is a block bench on schematics, ext core is the extracted output
+core alone, and model is the Verilog-A model of section 8 with parameters
+from block runs at the same corner.
 
-5. DC levels
-------------
+============================================  ==============  =======================  ====  ===================
+Characteristic                                Limit           CI run, three corners    Unit  Source
+============================================  ==============  =======================  ====  ===================
+Amplitude, x = 0.9, Cp = 10 pF, tt            102.6 to 113.4  108.26                   mV    readout
+Amplitude, x = 0.9, Cp = 10 pF, every corner  86.4 to 129.6   100.11 to 117.5          mV    readout
+Change from Cp = 0 to 10 pF, x = 0.9          -3 to 3         -0.234 to -0.094         %     readout
+Linearity error, 7 points, x = -0.9 to 0.9    at most 1.5     0.017 to 0.053           %FS   readout
+Signed amplitude at x = 0.05                  at least 0      5.53 to 6.51             mV    readout
+Offset at x = 0, mean +-3 sigma, 30 samples   -1.5 to 1.5     -0.618 to 0.564          %FS   readout
+Settling to 1%, share of the half period      at most 40      34.95 to 42.62 (missed)  %     readout
+Y loop phase margin, worst case               at least 50     59.7 to 83.0             deg   schematic
+FVF phase margin, worst case                  at least 50     76.6 to 83.5             deg   schematic, ext core
+Servo loop phase margin                       at least 45     52.1 to 55.7             deg   schematic
+Power-up to 1% of the final amplitude         at most 100     35 to 50                 us    readout
+Recovery after a 5 pF step of Cp              at most 100     20 to 25                 us    readout
+Overshoot after a 5 pF step of Cp             at most 10      0                        %     readout
+Supply current, tt                            at most 1       0.598                    mA    readout
+Integrator DC loop gain                       at least 300    793 to 1712              V/V   schematic
+Plate mean from VMID after power-up           at most 150     4.4 to 76.1              mV    readout
+Output-core amplitude, x = 0.9 currents       86.4 to 129.6   100.46 to 118.23         mV    ext core
+Model against transistors, x = 0.5            -2 to 2         0.099 to 0.139           %     model, readout
+Model linearity error (stretch)               at most 0.5     0.0036 to 0.0089         %FS   model
+Model gain error at Cp = 20 pF (stretch)      -3 to 3         -0.264 to -0.024         %     model
+============================================  ==============  =======================  ====  ===================
 
-The DC levels of the main nodes at three corners and three Icorr are in
-dc_levels.rst, written by ``make dc-levels``.
+Settling misses its limit at ss_cold (42.62% at x = +0.9); section 9 gives
+the state of that row. The output waveform of section 5 shows the edge
+transient that it measures.
 
-6. Open items
+
+5. Typical performance curves
+-----------------------------
+
+The output waveform at x = 0.9 and x = -0.9 (tt, Cp = 10 pF, transistors
+with the extracted output core) is shown below, written by ``make curves``.
+
+.. image:: waveform.png
+
+The amplitude against x at the three corners, from the Verilog-A model with
+parameters from block runs at each corner (``make sweep-linearity``, record
+in sweep_linearity.rst), is shown below.
+
+.. image:: sweep_linearity.png
+
+The amplitude at x = 0.9 against Cp, from the same model
+(``make sweep-cp``, record in sweep_cp.rst), is shown below. The amplitude
+holds within 3% of its value at Cp = 0 up to 27.3 pF (ss_cold) to 28.8 pF
+(ff_hot), where the correction
+current reaches its clamp near 16 uA.
+
+.. image:: sweep_cp.png
+
+The drawn output core (VCII3, VCII4, VCII5, Rg and the VRG buffer),
+written by ``make plot`` from build/layout/outcore.gds, is shown below. It
+measures 333.9 um by 144.7 um.
+
+.. image:: outcore_layout.png
+
+6. Supply current by block
+--------------------------
+
+The supply current of each block at tt, 3.3 V and 27 C with x = 0.9 and
+Cp = 10 pF is given below. It is the mean over five clock periods of a
+transient from the settled bench start, with the blocks on schematics and
+the output core extracted (``make supply-blocks``, record in
+supply_blocks.rst).
+
+============  ==========  ============  =========
+Block         Instances   Current (uA)  Share (%)
+============  ==========  ============  =========
+bias          XBIAS       21.1          3.5
+clkbuf        XCLK        25.2          4.2
+excite        XEXC, XREF  71.6          12.0
+vcii          XV1, XV2    152.7         25.5
+integrator    XINT        69.1          11.6
+servo         XSERVO      4.3           0.7
+outcore       XOUT        254.0         42.5
+Total (AVDD)              598.0         100.0
+============  ==========  ============  =========
+
+The current into IREF and the clock drive come from outside the IP and are
+not included. The output core's share holds its three conveyors.
+
+7. Output noise
+---------------
+
+The noise figures below are an estimate. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so the output noise was
+found by a .noise analysis at the DC state of a high clock half, with the
+plate currents of that half flowing as DC currents beside the sensor
+capacitors (``make noise`` at tt, record in noise.rst, which lists what was
+left out). The clock buffer, XREF, the integrator, the servo, noise folded
+down by the clock and the charge of the clock edges are not in it.
+
+=====================================================  ===========  ===========
+Figure                                                 x = 0        x = 0.9
+=====================================================  ===========  ===========
+Output noise density at 100 kHz (nV/√Hz)               124          127
+Output noise, 1 kHz to 1 MHz (uV rms)                  125          122
+Noise on one amplitude reading, 1 us each half (uV)    58           57
+=====================================================  ===========  ===========
+
+The output core contributes most of it, then the two plate conveyors and the
+bias cell.
+
+8. Behavioural model
+--------------------
+
+model/ancvcx.va is a Verilog-A model of the whole readout with the ports of
+the top cell, compiled by OpenVAF and loaded into ngspice. It follows the
+equations of section 1. The plate currents reach two Y inputs of resistance
+ry, so they split as Ik = Iexc·Ck/(C1 + C2 + Cp + 2 pF) through the fixture's
+own capacitors. Node A takes s·kref·Iin - beta_a·(I1 + I2), where s is the
+clock polarity, and the integrator gives
+tau_int·dIcorr/dt = s·Ia - Icorr/a0 with Icorr held between 0 and icorr_max.
+The excitation is s·(kfix·Iin + Icorr), and a proportional servo of 1 uS
+holds the plate mean at AVDD/2. Node B takes
+beta_b·beta_a·(I1 - beta_a·I2) into Rg with the two X outputs (rx) across
+it, and VOUT follows node B with gain alpha through rz. The clock polarity is
+tanh((V(CLK) - AVDD/2)/50 mV), and each lag is a first-order lag with the
+delay's area, because OpenVAF compiles continuous-time Verilog-A only.
+
+The parameters below come from runs of the blocks on transistors at the same
+corner, made by the model bench (tools/model.tcl) through the sign-off
+command's header and netlist.
+
+==========  ==============================================  ===============================================
+Parameter   Meaning                                         Block run
+==========  ==============================================  ===============================================
+beta_a      conveyor current gain, Y to XA                  vcii, Y current of +-5 uA, X held at Y level
+beta_b      conveyor current gain, Y to XB                  vcii, as beta_a
+alpha       conveyor voltage gain, X to Z                   vcii, XA moved +-0.1 V around node B's level
+ry, rx, rz  Y, X and Z port resistances                     vcii, the same steps and a Z load of +-1 uA
+t_x         lag of the XA current behind the Y current      vcii, 5 ns step with the plate's load on Y
+kref        2Iref at node A per IREF current                bias and XREF, steered each way
+kfix        fixed excitation share per IREF current         bias
+viref       IREF pin level, riref its input resistance      bias
+t_exc       lag of XEXC's current behind CLK                clkbuf, XEXC and XREF into held outputs
+t_ref       lag of XREF's current behind CLK                clkbuf, as t_exc
+t_int       lag of PH, which steers the integrator          clkbuf, as t_exc
+tau_int     Cint/(beta6·dIcorr/dVcint), signed              integrator with Cint held, Icorr near 8 uA
+a0          DC loop gain beta6·R_X·dIcorr/dVcint            integrator, both clock levels
+icorr_max   clamp of Icorr                                  integrator, Cint swept over the supply
+rg          Rg from the core's transresistance              output core, extracted, YP current of +-5 uA
+tau_out     time constant of VOUT after a YP current step   output core, extracted
+==========  ==============================================  ===============================================
+
+The model leaves out the compliance of the excitation and the clipping of
+the plate at power-up, mismatch, noise and the supply current. Its servo
+takes the design values of the servo cell.
+
+The model bench prints the model rows at each corner. Its whole-readout run
+takes 50 us from the settled bench start at x = 0.5 and Cp = 10 pF, and the
+model runs 200 us from its operating point at x = 0.5, at 19 points of x
+from -0.9 to 0.9 and at Cp = 20 pF. The figures and the main parameters of
+the CI run of section 4 are given below.
+
+======================================  =======  =======  =======
+Figure                                  tt       ss_cold  ff_hot
+======================================  =======  =======  =======
+Amplitude, transistors (mV)             60.10    65.24    55.51
+Amplitude, model (mV)                   60.16    65.33    55.58
+2·Rg·Iref·x of the corner (mV)          60.20    65.39    55.67
+Model against transistors (%)           +0.099   +0.139   +0.125
+Model linearity, x = -0.9 to 0.9 (%FS)  0.0036   0.0089   0.0060
+Model gain error at Cp = 20 pF (%)      -0.024   -0.054   -0.264
+rg (kOhm)                               12.103   13.162   11.168
+kref                                    1.0030   1.0028   1.0042
+beta_a                                  1.00010  1.00005  1.00017
+alpha                                   0.9989   0.9990   0.9986
+tau_int (us)                            4.622    5.392    4.038
+a0                                      1726     1905     514
+icorr_max (uA)                          16.53    16.03    16.78
+t_ref (ns)                              30.3     25.5     39.2
+t_exc (ns)                              2.8      2.7      3.1
+t_x (ns)                                34.6     29.7     43.1
+======================================  =======  =======  =======
+
+The long sweeps on the model, ``make sweep-linearity`` (39 points of x from
+-0.95 to 0.95) and ``make sweep-cp`` (Cp from 0 to 60 pF), are recorded in
+sweep_linearity.rst and sweep_cp.rst with their figures at each corner.
+
+9. Open items
 -------------
 
-signoff/pending lists every figure not yet met and every part not yet built,
-the Verilog-A model among them.
+signoff/pending lists what is still open, and CI prints it.
+
+- Settling misses 40% at ss_cold (42.62% at x = +0.9) and is met at tt and
+  ff_hot. Four attempts are recorded with the row. Resizing the replica's Y
+  load, which brought the gain within 0.3% of 2·Rg·Iref·x at every corner,
+  moved the miss from ff_hot to ss_cold.
+- A 100 us transient of the whole readout takes more than the 60 s of one
+  core that the plan allows for CI, with three attempts recorded. CI still
+  runs within 30 minutes on 8 cores.
+- The output noise is an estimate from .noise at the DC state of one clock
+  half (section 7), because ngspice has no periodic noise analysis.
