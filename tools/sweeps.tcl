@@ -392,15 +392,22 @@ proc sweeps::parameterTable {corners} {
     return [figures::table $rows]
 }
 
-proc sweeps::linearityTables {corners} {
-    variable xMarks
-    variable inner
+# The corners, each run that passed with its figures under 'result'.
+proc sweeps::measure {corners figuresProc} {
+    set measured {}
     foreach corner $corners {
         if {[dict get $corner status] eq "ok"} {
-            dict set corner result [linearityFigures [dict get $corner rows]]
+            dict set corner result [$figuresProc [dict get $corner rows]]
         }
         lappend measured $corner
     }
+    return $measured
+}
+
+proc sweeps::linearityTables {corners} {
+    variable xMarks
+    variable inner
+    set measured [measure $corners linearityFigures]
     set names [lmap corner $corners {dict get $corner name}]
     set rows [list [list Figure {*}$names]]
     foreach {label key format} [list \
@@ -425,12 +432,7 @@ proc sweeps::linearityTables {corners} {
 proc sweeps::cpTable {corners} {
     variable cpMarks
     variable band
-    foreach corner $corners {
-        if {[dict get $corner status] eq "ok"} {
-            dict set corner result [cpFigures [dict get $corner rows]]
-        }
-        lappend measured $corner
-    }
+    set measured [measure $corners cpFigures]
     set rows [list [list Figure {*}[lmap corner $corners {dict get $corner name}]]]
     foreach cp $cpMarks {
         lappend rows [row "Amplitude at Cp = $cp pF (mV)" $measured \
