@@ -10,8 +10,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: run check test layout rules signoff pending lock dc-levels decks long clean
 
+# Every run of signoff/ancvcx.toml loads the model and simulates the drawn core.
+SIM_INPUTS := build/model/ancvcx.osdi build/layout/outcore.gds
+
 # amplitude at typical, Cp = 0 and 10 pF
-run:
+run: $(SIM_INPUTS)
 	signoff sim signoff/ancvcx.toml amplitude --corner tt
 
 # everything that CI runs
@@ -25,7 +28,7 @@ build/model/ancvcx.osdi: model/ancvcx.va
 	mkdir -p build/model
 	openvaf -o $@ $<
 
-signoff: build/model/ancvcx.osdi
+signoff: $(SIM_INPUTS)
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -67,7 +70,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # DC levels at three corners and three Icorr, written into doc/
-dc-levels:
+dc-levels: $(SIM_INPUTS)
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/ancvcx.toml dclevels --corner $$corner --out build/sim/dclevels_$$corner || exit 1; \
 	done
@@ -83,10 +86,10 @@ long:
 	    "$(corner) clock +0.37 ns" build/sim/long_late_$(corner)/spec/long/$(corner)_tclk_0.37n/run.log) \
 	    > doc/long_runs.rst
 
-long-%:
+long-%: $(SIM_INPUTS)
 	signoff sim signoff/ancvcx.toml long --corner $* --out build/sim/long_$*
 
-long-late-%:
+long-late-%: $(SIM_INPUTS)
 	signoff sim signoff/ancvcx.toml long --corner $* --at tclk=0.37n --out build/sim/long_late_$*
 
 # each block's shortest bench once at the crossing corners, written into doc/
@@ -124,7 +127,7 @@ clean:
 # supply current of each block at tt, written into doc/
 .PHONY: supply-blocks
 
-supply-blocks: build/layout/outcore.gds
+supply-blocks: $(SIM_INPUTS)
 	rm -rf build/blocksupply build/sim/blocksupply
 	mkdir -p build/blocksupply
 	tclsh tools/blocksupply.tcl netlist build/blocksupply
@@ -137,7 +140,7 @@ WAVEFORM_RUN := signoff sim signoff/ancvcx.toml waveform --corner tt --out build
 
 .PHONY: curves
 
-curves: build/layout/outcore.gds
+curves: $(SIM_INPUTS)
 	rm -rf build/sim/waveform
 	$(WAVEFORM_RUN)
 	tclsh tools/waveplot.tcl -run "$(WAVEFORM_RUN)" build/sim/waveform/spec/waveform/tt doc/waveform.png
@@ -147,7 +150,7 @@ doc/outcore_layout.png: tools/png.tcl
 # output noise estimate at tt from .noise at the DC state of a clock half
 .PHONY: noise
 
-noise: build/layout/outcore.gds
+noise: $(SIM_INPUTS)
 	rm -rf build/sim/noise
 	mkdir -p build/noise
 	signoff sim signoff/ancvcx.toml noise --corner tt --out build/sim/noise
@@ -164,7 +167,7 @@ SWEEP_CORNERS := tt ss_cold ff_hot
 
 # x at Cp = 10 pF, or Cp at x = 0.9, written into doc/. A failed corner stops
 # no other and is recorded in the document, and the target then fails.
-sweep-linearity sweep-cp: sweep-%: build/model/ancvcx.osdi build/layout/outcore.gds
+sweep-linearity sweep-cp: sweep-%: $(SIM_INPUTS)
 	@status=0; for corner in $(SWEEP_CORNERS); do \
 	    echo "== sweep_$* $$corner"; \
 	    rm -rf build/sim/sweep_$*_$$corner; \
