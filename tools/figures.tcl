@@ -15,6 +15,24 @@ proc figures::text {tool path} {
     return $text
 }
 
+# Blocks of a sign-off run's cells.spice as {extracted schematic}, each
+# extracted one named with its tool.
+proc figures::netlists {tool path} {
+    set extracted {}
+    set schematic {}
+    foreach line [split [text $tool $path] \n] {
+        if {[regexp {^\* (\w+), extracted by (.+)$} $line -> cell by]} {
+            lappend extracted "$cell extracted by $by"
+        } elseif {[regexp {^\* (\w+)$} $line -> cell]} {
+            lappend schematic $cell
+        }
+    }
+    if {![llength $extracted] && ![llength $schematic]} {
+        error "$tool: '$path' lists no cells"
+    }
+    return [list $extracted $schematic]
+}
+
 # Every "name = number" line of an ngspice log, as a dict. The tool name
 # prefixes each error.
 proc figures::read {tool path} {

@@ -109,20 +109,7 @@ proc sweeps::condition {folder} {
 
 # Blocks of the run as {extracted schematic}, each extracted one with its tool.
 proc sweeps::netlists {folder} {
-    set path [file join $folder cells.spice]
-    set extracted {}
-    set schematic {}
-    foreach line [split [readText $path] \n] {
-        if {[regexp {^\* (\w+), extracted by (.+)$} $line -> cell tool]} {
-            lappend extracted "$cell extracted by $tool"
-        } elseif {[regexp {^\* (\w+)$} $line -> cell]} {
-            lappend schematic $cell
-        }
-    }
-    if {![llength $extracted] && ![llength $schematic]} {
-        error "sweeps: '$path' lists no cells"
-    }
-    return [list $extracted $schematic]
+    return [figures::netlists sweeps [file join $folder cells.spice]]
 }
 
 # One corner's run as a dict: name, folder, condition, figures, status (ok

@@ -2,6 +2,7 @@
 # waveplot.tcl            Chart of VOUT and the clock at x = +-0.9
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 source [file join [file dirname [file normalize [info script]]] chart.tcl]
 
@@ -35,28 +36,12 @@ proc waveplot::origin {folder} {
             error "waveplot: cannot read '$path'"
         }
     }
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
+    set text [figures::text waveplot $deck]
     if {![regexp -line {^\* run at (.+)$} $text -> corner]} {
         error "waveplot: '$deck' does not say its corner"
     }
 
-    set channel [open $cells r]
-    set text [read $channel]
-    close $channel
-    set extracted {}
-    set schematic {}
-    foreach line [split $text \n] {
-        if {[regexp {^\* (\w+), extracted by (.+)$} $line -> cell tool]} {
-            lappend extracted "$cell extracted by $tool"
-        } elseif {[regexp {^\* (\w+)$} $line -> cell]} {
-            lappend schematic $cell
-        }
-    }
-    if {![llength $extracted] && ![llength $schematic]} {
-        error "waveplot: '$cells' lists no cells"
-    }
+    lassign [figures::netlists waveplot $cells] extracted schematic
     if {![llength $extracted]} {
         set netlists "every block on its schematic"
     } elseif {[llength $schematic]} {
