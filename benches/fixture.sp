@@ -18,11 +18,11 @@
 * settled state of the loop, so that a run of 50 us is enough
 * The plate triangle spans 1.25 V for every Cp once I1 + I2 = 2Iref, so it
 * starts a high half at VMID - 0.625 V. A power-up run starts from zero.
-* Cint follows its settled level after 150 us at the three sign-off corners
-* (1.736, 2.238 and 2.783 V at Cp = 0 for 3.0, 3.3 and 3.6 V), which the
-* supply tells apart. At other supplies the start is interpolated.
+* Cint follows its settled level in the dclevels bench at the three sign-off
+* corners (1.725, 2.226 and 2.768 V at Cp = 0 for 3.0, 3.3 and 3.6 V), which
+* the supply tells apart. At other supplies the start is interpolated.
 .param dv = {vdd - 3.3}
-.param ic_cint = {2.238 + 1.745*dv + 0.239*dv*dv - (0.0225 - 0.0033*dv)*cp/1p}
+.param ic_cint = {2.226 + 1.738*dv + 0.228*dv*dv - (0.0233 - 0.0032*dv)*cp/1p}
 .ic v(xdut.xint.cint)={ramp > 0 ? 0 : ic_cint}
 .ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.6}
 .ic v(xdut.vmid)={ramp > 0 ? 0 : vdd/2}
