@@ -93,9 +93,9 @@ case).
 -----------------------------
 
 The characteristics below are the figures of the CI run of 2026-12-24
-(``bash .ci/run`` with an empty HOME on a clean clone of the commit "Non-ASCII
-signs in the sweep and noise generators written as escapes, and their output
-as UTF-8", 1607 s on 8 cores). Each value gives the least and the greatest
+(``bash .ci/run`` with an empty HOME on a clean clone of the commit "Bench
+start of Cint follows the settled levels with the resized replica load",
+1322 s on 8 cores). Each value gives the least and the greatest
 figure over the corners tt, ss_cold and ff_hot (offset over 30 mismatch
 samples at tt and ss_cold; supply current at tt alone). The source column
 says what was simulated: readout is the whole readout with the extracted
@@ -108,28 +108,28 @@ from block runs at the same corner.
 Characteristic                                Limit           CI run, three corners    Unit  Source
 ============================================  ==============  =======================  ====  ===================
 Amplitude, x = 0.9, Cp = 10 pF, tt            102.6 to 113.4  108.26                   mV    readout
-Amplitude, x = 0.9, Cp = 10 pF, every corner  86.4 to 129.6   100.11 to 117.5          mV    readout
-Change from Cp = 0 to 10 pF, x = 0.9          -3 to 3         -0.234 to -0.094         %     readout
+Amplitude, x = 0.9, Cp = 10 pF, every corner  86.4 to 129.6   100.10 to 117.51         mV    readout
+Change from Cp = 0 to 10 pF, x = 0.9          -3 to 3         -0.246 to -0.079         %     readout
 Linearity error, 7 points, x = -0.9 to 0.9    at most 1.5     0.017 to 0.053           %FS   readout
 Signed amplitude at x = 0.05                  at least 0      5.53 to 6.51             mV    readout
-Offset at x = 0, mean +-3 sigma, 30 samples   -1.5 to 1.5     -0.618 to 0.564          %FS   readout
-Settling to 1%, share of the half period      at most 40      34.95 to 42.62 (missed)  %     readout
+Offset at x = 0, mean +-3 sigma, 30 samples   -1.5 to 1.5     -0.620 to 0.565          %FS   readout
+Settling to 1%, share of the half period      at most 40      34.94 to 42.21 (missed)  %     readout
 Y loop phase margin, worst case               at least 50     59.7 to 83.0             deg   schematic
 FVF phase margin, worst case                  at least 50     76.6 to 83.5             deg   schematic, ext core
 Servo loop phase margin                       at least 45     52.1 to 55.7             deg   schematic
-Power-up to 1% of the final amplitude         at most 100     35 to 50                 us    readout
+Power-up to 1% of the final amplitude         at most 100     35 to 55                 us    readout
 Recovery after a 5 pF step of Cp              at most 100     20 to 25                 us    readout
 Overshoot after a 5 pF step of Cp             at most 10      0                        %     readout
 Supply current, tt                            at most 1       0.598                    mA    readout
 Integrator DC loop gain                       at least 300    793 to 1712              V/V   schematic
 Plate mean from VMID after power-up           at most 150     4.4 to 76.1              mV    readout
 Output-core amplitude, x = 0.9 currents       86.4 to 129.6   100.46 to 118.23         mV    ext core
-Model against transistors, x = 0.5            -2 to 2         0.099 to 0.139           %     model, readout
+Model against transistors, x = 0.5            -2 to 2         0.101 to 0.128           %     model, readout
 Model linearity error (stretch)               at most 0.5     0.0036 to 0.0089         %FS   model
 Model gain error at Cp = 20 pF (stretch)      -3 to 3         -0.264 to -0.024         %     model
 ============================================  ==============  =======================  ====  ===================
 
-Settling misses its limit at ss_cold (42.62% at x = +0.9); section 9 gives
+Settling misses its limit at ss_cold (42.21% at x = +0.9); section 9 gives
 the state of that row. The output waveform of section 5 shows the edge
 transient that it measures.
 
@@ -264,10 +264,10 @@ the CI run of section 4 are given below.
 ======================================  =======  =======  =======
 Figure                                  tt       ss_cold  ff_hot
 ======================================  =======  =======  =======
-Amplitude, transistors (mV)             60.10    65.24    55.51
+Amplitude, transistors (mV)             60.10    65.25    55.51
 Amplitude, model (mV)                   60.16    65.33    55.58
 2·Rg·Iref·x of the corner (mV)          60.20    65.39    55.67
-Model against transistors (%)           +0.099   +0.139   +0.125
+Model against transistors (%)           +0.101   +0.128   +0.124
 Model linearity, x = -0.9 to 0.9 (%FS)  0.0036   0.0089   0.0060
 Model gain error at Cp = 20 pF (%)      -0.024   -0.054   -0.264
 rg (kOhm)                               12.103   13.162   11.168
@@ -291,7 +291,7 @@ sweep_linearity.rst and sweep_cp.rst with their figures at each corner.
 
 signoff/pending lists what is still open, and CI prints it.
 
-- Settling misses 40% at ss_cold (42.62% at x = +0.9) and is met at tt and
+- Settling misses 40% at ss_cold (42.21% at x = +0.9) and is met at tt and
   ff_hot. Four attempts are recorded with the row. Resizing the replica's Y
   load, which brought the gain within 0.3% of 2·Rg·Iref·x at every corner,
   moved the miss from ff_hot to ss_cold.

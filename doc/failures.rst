@@ -232,7 +232,9 @@ scratch runs unless a project bench is named.
    and was not kept. With the replica's Y load resized (4.8), ff_hot reads
    36.89% but ss_cold 42.62% (x = +0.9), against 39.1% before. Loads of 26
    and 30 um gave 42.19% and 41.76% at ss_cold, so the replica's timing alone
-   cannot hold both corners. The row stays open in signoff/pending.
+   cannot hold both corners. With the Cint start moved to the new settled
+   levels, CI reads 36.49% at ff_hot and 42.21% at ss_cold. The row stays
+   open in signoff/pending.
 
 6. Output core layout
 ---------------------

@@ -34,8 +34,8 @@ future work. doc/datasheet.rst is the datasheet.
 ## Results
 
 The tables below are spec/table.md of the CI run of 2026-12-24 (`bash .ci/run`
-with an empty HOME on a clean clone of commit "Non-ASCII signs in the sweep
-and noise generators written as escapes, and their output as UTF-8", which
+with an empty HOME on a clean clone of commit "Bench start of Cint follows
+the settled levels with the resized replica load", which
 passed: signoff/ancvcx.toml ended SIGNOFF OPEN, with only the settling row
 failing and listed in signoff/pending, and signoff/outcore.toml SIGNOFF
 PASS). Every whole-readout figure comes from the extracted output core with
@@ -51,20 +51,20 @@ corner, compared in the model row with the whole readout at x = 0.5.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 108.26 | mV | tt | 108.26 | 108.26 | met on the schematic |
-| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 117.5 | mV | ss_cold | 100.11 | 117.5 | met on the schematic |
-| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | -0.23369 | % | ff_hot | -0.23369 | -0.093956 | met on the schematic |
-| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0529 | %FS | ff_hot | 0.0168 | 0.0529 | met on the schematic |
-| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.526 | mV | ff_hot | 5.526 | 6.5145 | met on the schematic |
-| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 | -0.61806 | %FS | ss_cold, 3sigma of 30 samples | -0.61806 | 0.5637 | met on the schematic |
-| Output settling to 1% after each edge, share of the half period | at most 40 | 42.62 | % | ss_cold | 34.95 | 42.62 | missed on the schematic |
+| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 117.51 | mV | ss_cold | 100.1 | 117.51 | met on the schematic |
+| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | -0.24565 | % | ff_hot | -0.24565 | -0.079078 | met on the schematic |
+| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0527 | %FS | ff_hot | 0.017 | 0.0527 | met on the schematic |
+| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.5265 | mV | ff_hot | 5.5265 | 6.515 | met on the schematic |
+| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 | -0.6197 | %FS | ss_cold, 3sigma of 30 samples | -0.6197 | 0.56451 | met on the schematic |
+| Output settling to 1% after each edge, share of the half period | at most 40 | 42.21 | % | ss_cold | 34.94 | 42.21 | missed on the schematic |
 | Phase margin of the regulated Y loop, worst instance and load | at least 50 | 59.69 | deg | ff_hot | 59.69 | 82.981 | met on the schematic |
 | Phase margin of the FVF buffer, worst instance and load | at least 50 | 76.627 | deg | ff_hot | 76.627 | 83.533 | met on the schematic |
 | Phase margin of the common-plate servo loop | at least 45 | 52.104 | deg | ss_cold | 52.104 | 55.726 | met on the schematic |
-| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 50 | us | ss_cold | 35 | 50 | met on the schematic |
+| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 55 | us | ss_cold | 35 | 55 | met on the schematic |
 | Recovery to 1% after a 5 pF step of Cp, both directions | at most 100 | 25 | us | ss_cold | 20 | 25 | met on the schematic |
 | Overshoot of the amplitude after a 5 pF step of Cp | at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.59796 | mA | tt | 0.59796 | 0.59796 | met on the schematic |
-| Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 | 0.1387 | % | ss_cold | 0.099 | 0.1387 | met on the schematic |
+| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.598 | mA | tt | 0.598 | 0.598 | met on the schematic |
+| Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 | 0.128 | % | ss_cold | 0.1007 | 0.128 | met on the schematic |
 | Model linearity error, x from -0.9 to 0.9 | at most 0.5 | 0.0089 | %FS | ss_cold | 0.0036 | 0.0089 | met on the schematic (stretch) |
 | Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 | -0.2637 | % | ff_hot | -0.2637 | -0.0241 | met on the schematic (stretch) |
 | Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA | at least 300 | 792.75 | V/V | ff_hot | 792.75 | 1711.5 | met on the schematic |
@@ -79,7 +79,7 @@ has zero DRC errors, matches its schematic in LVS, and gives this row.
 
 Both planted circuit faults were caught in that run (swapped_steering by
 amplitude_tt, swapped_bias_sinks by model_agreement), and the planted layout
-fault by LVS. The run took 1607 s of wall time on 8 cores. A 100 us transient
+fault by LVS. The run took 1322 s of wall time on 8 cores. A 100 us transient
 of the whole readout from the bench start at tt, with the extracted core,
 takes 141 s of one core (measured with /usr/bin/time on 2026-12-24 on an
 otherwise idle machine); the aim is 60 s, and signoff/pending carries the
