@@ -7,6 +7,8 @@
 .include ../circuit/bias.sp
 .include ../circuit/clkbuf.sp
 .include ../circuit/excite.sp
+.include ../circuit/conveyor.sp
+.include ../circuit/coreconveyor.sp
 .include ../circuit/vcii.sp
 .include ../circuit/integrator.sp
 .include ../circuit/servo.sp

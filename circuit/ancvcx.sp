@@ -14,8 +14,8 @@ XEXC   AVDD AVSS EXC ICORR PH PHB NB NC PB PC           excite
 XREF   AVDD AVSS A I10 PHD PHDB NB NC PB PC             excite
 
 * plate current conveyors
-XV1    AVDD AVSS CIN1 A YP Z1 NB NC PB PC               vcii
-XV2    AVDD AVSS CIN2 A YN Z2 NB NC PB PC               vcii
+XV1    AVDD AVSS CIN1 A YP NB NC PB PC                  conveyor
+XV2    AVDD AVSS CIN2 A YN NB NC PB PC                  conveyor
 
 * stray compensation loop, plate servo
 XINT   AVDD AVSS A PH PHB ICORR NB NC PB PC             integrator

@@ -9,11 +9,9 @@
 * ------------------------------------------------------------------------------
 
 * I2 is turned twice, I1 once, so both reach B with opposite signs.
-* The spare XB outputs go to AVDD, where they draw their fixed sink current
-* and nothing swings.
-XV3   AVDD AVSS YN   y4   AVDD z3   NB NC PB PC vcii
-XV4   AVDD AVSS y4   B    AVDD VOUT NB NC PB PC vcii
-XV5   AVDD AVSS YP   B    AVDD z5   NB NC PB PC vcii
+XV3   AVDD AVSS YN   y4   NB NC PB PC      coreconveyor
+XV4   AVDD AVSS y4   B    VOUT NB NC PB PC vcii
+XV5   AVDD AVSS YP   B    NB NC PB PC      coreconveyor
 
 * ------------------------------------------------------------------------------
 * Gain resistor

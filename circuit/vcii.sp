@@ -1,8 +1,8 @@
 * ==============================================================================
-* vcii.sp                 Second-generation voltage conveyor
+* vcii.sp                 Second-generation voltage conveyor with Z buffer
 * ==============================================================================
 
-.subckt vcii AVDD AVSS Y XA XB Z NB NC PB PC
+.subckt vcii AVDD AVSS Y X Z NB NC PB PC
 
 * ------------------------------------------------------------------------------
 * Regulated Y input
@@ -40,24 +40,19 @@ XMNX  pcx  NB   AVSS  AVSS sg13_hv_nmos w=2u   l=2u
 XMDC  D    pcx  dp    AVDD sg13_hv_pmos w=16u  l=1u
 XMD   dp   D    AVDD  AVDD sg13_hv_pmos w=36u  l=6u
 
-* XA output
+* X output
 XMAP  ap   D    AVDD  AVDD sg13_hv_pmos w=36u  l=6u
-XMAPC XA   pcx  ap    AVDD sg13_hv_pmos w=16u  l=1u
-XMANC XA   NC   an    AVSS sg13_hv_nmos w=16u  l=1u
+XMAPC X    pcx  ap    AVDD sg13_hv_pmos w=16u  l=1u
+XMANC X    NC   an    AVSS sg13_hv_nmos w=16u  l=1u
 XMAN  an   NB   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
 
-* XB output
-XMBP  bp   D    AVDD  AVDD sg13_hv_pmos w=36u  l=6u
-XMBPC XB   pcx  bp    AVDD sg13_hv_pmos w=16u  l=1u
-XMBNC XB   NC   bn    AVSS sg13_hv_nmos w=16u  l=1u
-XMBN  bn   NB   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
 
 * ------------------------------------------------------------------------------
 * Z buffer, folded FVF
 * ------------------------------------------------------------------------------
 
 * follower, well on its source
-XMF1  fn   XA   Z     Z    sg13_hv_pmos w=20u  l=1u
+XMF1  fn   X    Z     Z    sg13_hv_pmos w=20u  l=1u
 XMFS  fn   NB   AVSS  AVSS sg13_hv_nmos w=4u   l=2u
 
 * shunt device and source
