@@ -7,6 +7,8 @@ Output noise at the DC state of a high clock half
 
 .include ../circuit/bias.sp
 .include ../circuit/excite.sp
+.include ../circuit/conveyor.sp
+.include ../circuit/coreconveyor.sp
 .include ../circuit/vcii.sp
 .include ../circuit/outcore.sp
 
@@ -58,8 +60,8 @@ INJ    0     CIN1 dc 0 ac 1
 * ------------------------------------------------------------------------------
 
 * node A is held at its level, since the loop behind it is too slow for the band
-XV1    AVDD  0    CIN1 A YP Z1 NB NC PB PC vcii
-XV2    AVDD  0    CIN2 A YN Z2 NB NC PB PC vcii
+XV1    AVDD  0    CIN1 A YP NB NC PB PC conveyor
+XV2    AVDD  0    CIN2 A YN NB NC PB PC conveyor
 VA     A     0    1.08
 
 XOUT   AVDD  0    YP YN VOUT NB NC PB PC outcore

@@ -42,17 +42,28 @@ foreach deck {yloop fvf} {
 # Contents
 # ------------------------------------------------------------------------------
 
-test decks-yloop-2 {yloop.sp holds 20 cases and their margins} -setup {
+test decks-yloop-2 {yloop.sp holds 20 cases of each conveyor cell and their margins} -setup {
     lassign [generate decks-cases] code output folder
 } -body {
     set text [bytes [file join $folder yloop.sp]]
-    list [regexp -all -line {^\* case \d+: Iy \S+A, Cy \S+F$} $text] \
-        [regexp -all -line {^XV\d+ } $text] \
-        [regexp -all -line {^echo "pm_[a-z0-9]+_[0-9p]+ = } $text] \
-        [regexp -all -line {^echo "pm_deg = } $text]
+    lmap cell {conveyor coreconveyor vcii} {
+        list [regexp -all -line "^\\* case \\d+: $cell, Iy \\S+A, Cy \\S+F\$" $text] \
+            [regexp -all -line "^XV\\d+ .* $cell\$" $text] \
+            [regexp -all -line "^echo \"pm_${cell}_\[a-z0-9\]+_\[0-9p\]+ = " $text]
+    }
 } -cleanup {
     removeDirectory decks-cases
-} -result {20 20 20 1}
+} -result {{20 20 20} {20 20 20} {20 20 20}}
+
+test decks-yloop-3 {only the vcii cases load a Z output, with the VOUT load} -setup {
+    lassign [generate decks-loads] code output folder
+} -body {
+    set text [bytes [file join $folder yloop.sp]]
+    list [regexp -all -line {^CZ\d+ +z\d+ +0 +5p$} $text] \
+        [regexp -all -line {^echo "pm_deg = } $text]
+} -cleanup {
+    removeDirectory decks-loads
+} -result {20 1}
 
 test decks-fvf-2 {fvf.sp prints every loop and the worst} -setup {
     lassign [generate decks-figures] code output folder

@@ -4,7 +4,7 @@
 
 namespace eval crosstable {
     variable blocks {
-        yloop     "vcii"
+        yloop     "conveyors"
         fvf       "FVF buffers"
         intgain   "integrator"
         servo     "servo"

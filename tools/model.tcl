@@ -106,10 +106,11 @@ echo "core_tau = $&tau"
     return [deck "Output core transresistance" $header $netlist $body $control]
 }
 
-# One conveyor: Y current steps with both X outputs held at the Y level,
-# then XA moved around the level of node B for rx and alpha, then Z loaded.
-# The plate current's lag is taken with the load that Y sees in the readout:
-# its 2 pF pad and C1 in series with the rest of the plate (x = 0, 10 pF).
+# The plate conveyor: Y current steps with both X outputs held at the Y
+# level. The plate current's lag is taken with the load that Y sees in the
+# readout: its 2 pF pad and C1 in series with the rest of the plate (x = 0,
+# 10 pF). Then VCII4 of the core: X moved around the level of node B for rx
+# and alpha, then Z loaded.
 proc model::vciiDeck {header netlist level} {
     variable iplate
     set body [join [list [bias I8 I10] \
@@ -119,8 +120,11 @@ proc model::vciiDeck {header netlist level} {
         "CY     Y     0    8.9p" \
         "VXA    XA    0    1.1" \
         "VXB    XB    0    1.1" \
+        "XC     AVDD  0    Y XA XB NB NC PB PC conveyor" \
+        "CY4    Y4    0    0.5p" \
+        "VX     X     0    $level" \
         "IZ     0     Z    0" \
-        "XV     AVDD  0    Y XA XB Z NB NC PB PC vcii"] "\n"]
+        "XV     AVDD  0    Y4 X Z NB NC PB PC vcii"] "\n"]
     set control [string map [list @I $iplate @2I [expr {2 * $iplate}] \
         @B1 [expr {$level + 0.1}] @B2 [expr {$level - 0.1}] @B $level] {
 op :start
@@ -141,15 +145,15 @@ echo "vcii_vy = $&vy"
 echo "vcii_beta_a = $&beta_a"
 echo "vcii_beta_b = $&beta_b"
 echo "vcii_ry = $&ry"
-alter VXA dc = @B1
+alter VX dc = @B1
 op :xp
-alter VXA dc = @B2
+alter VX dc = @B2
 op :xn
-let rx = -0.2/(xp:i(vxa) - xn:i(vxa))
+let rx = -0.2/(xp:i(vx) - xn:i(vx))
 let alpha = (xp:v(z) - xn:v(z))/0.2
 echo "vcii_rx = $&rx"
 echo "vcii_alpha = $&alpha"
-alter VXA dc = @B
+alter VX dc = @B
 alter IZ dc = 1u
 op :zp
 alter IZ dc = -1u

@@ -148,19 +148,29 @@ proc decks::smallest {vectors} {
 set currents {m113 -11.3u  m95 -9.5u  z 0  p95 9.5u  p113 11.3u}
 set loads    {0p2 0.2p  2p 2p  10p 10p  21p 21p}
 
+# each conveyor cell, the nodes after its Y input and their loads; the X
+# outputs sit at the level of node A and node B, and Z carries the VOUT load
+set conveyors {
+    conveyor     {XOUT XOUT} {}
+    coreconveyor {XOUT}      {}
+    vcii         {XOUT z$k}  {CZ$k z$k 0 5p}
+}
+
 # replica of the clock buffer: case name and CLK level, which steers the
 # replica's quarter-scale plate current into or out of its Y
 set replicas {replica_hi {vdd}  replica_lo 0}
 
 proc yloop {directory} {
-    global currents loads replicas
+    global currents loads replicas conveyors
     set cases {}
-    foreach {current iy} $currents {
-        foreach {load cy} $loads {
-            lappend cases ${current}_$load $iy $cy
+    foreach {cell outputs extra} $conveyors {
+        foreach {current iy} $currents {
+            foreach {load cy} $loads {
+                lappend cases ${cell}_${current}_$load $cell $outputs $extra $iy $cy
+            }
         }
     }
-    set count [expr {[llength $cases] / 3}]
+    set count [expr {[llength $cases] / 6}]
     set replicaCount [expr {[llength $replicas] / 2}]
 
     decks::start "yloop: phase margin of the regulated Y loop over Iy and Cy" \
@@ -175,6 +185,8 @@ proc yloop {directory} {
     }
     decks::blank
     decks::put {.include ../circuit/bias.sp
+.include ../circuit/conveyor.sp
+.include ../circuit/coreconveyor.sp
 .include ../circuit/vcii.sp
 .include ../circuit/clkbuf.sp}
     decks::blank
@@ -187,16 +199,16 @@ proc yloop {directory} {
 
     # netlist of each case
     set k 0
-    foreach {name iy cy} $cases {
+    foreach {name cell outputs extra iy cy} $cases {
         incr k
-        decks::comment "case $k: Iy ${iy}A, Cy ${cy}F"
-        decks::cards [string cat [decks::bias $k] {
+        set nodes [subst -nocommands $outputs]
+        decks::comment "case $k: $cell, Iy ${iy}A, Cy ${cy}F"
+        decks::cards [string cat [decks::bias $k] $extra \n {
             IY$k 0 y$k $iy
             CY$k y$k 0 $cy
             IYAC$k 0 y$k dc 0 ac 1
             IGAC$k 0 xv$k.g dc 0 ac 0
-            CZ$k z$k 0 1p
-            XV$k AVDD 0 y$k XOUT XOUT z$k nb$k nc$k pb$k pc$k vcii
+            XV$k AVDD 0 y$k $nodes nb$k nc$k pb$k pc$k $cell
         }]
         decks::blank
     }
@@ -239,7 +251,7 @@ op}
     set total [expr {$count + $replicaCount}]
     decks::put {let pm_all = vector($total)}
     set k 0
-    foreach {name iy cy} $cases {
+    foreach {name cell outputs extra iy cy} $cases {
         set index $k
         incr k
         decks::put {let loop$k = -$forward.a$k*v(y$k)/v(xv$k.g)}
@@ -290,6 +302,7 @@ proc fvf {directory} {
     }
     decks::blank
     decks::put {.include ../circuit/bias.sp
+.include ../circuit/coreconveyor.sp
 .include ../circuit/vcii.sp
 .include ../circuit/outcore.sp
 .include ../circuit/integrator.sp}
