@@ -169,23 +169,110 @@ proc tracks {y count} {
 }
 
 # ------------------------------------------------------------------------------
-# Conveyor cell
+# Passive units
+# ------------------------------------------------------------------------------
+
+# A resistor of 'count' equal strips in series in one guard ring, whose Activ
+# starts at y0. The strips are joined on top and below in turn, so both ends
+# leave below for an even count. Returns the strip x, the height of the lower
+# pads and the x of the ring's left side.
+proc strips {kind w l count x y0} {
+    set length [expr {$l / double($count)}]
+    set y [expr {$y0 + 1.14 + $length / 2.0}]
+    place $kind [list w $w l $length nx $count bar 0 guard 1 snake 0] $x $y
+    set pitch [expr {$w + 0.48}]
+    set span [expr {$count * $pitch - 0.48}]
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend xs [expr {$x - $span / 2.0 + $w / 2.0 + $i * $pitch}]
+    }
+    set padhi [expr {$y + $length / 2.0 + 0.24}]
+    set padlo [expr {$y - $length / 2.0 - 0.24}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set pad [expr {$i % 2 ? $padlo : $padhi}]
+        rect m1 [expr {[lindex $xs $i] - 0.3}] [expr {$pad - 0.145}] \
+            [expr {[lindex $xs $i+1] + 0.3}] [expr {$pad + 0.145}]
+    }
+    return [list $xs $padlo [expr {$x - $span / 2.0 - 0.56}]]
+}
+
+# MIM units in a grid from the corner (x0, y0) on one Metal5 plate, their top
+# plates strapped on TopMetal1. Returns the unit centres, lowest row first,
+# and the far corner of the plate.
+proc mim {side count x0 y0} {
+    set columns [expr {int(ceil(sqrt($count)))}]
+    set rows [expr {($count + $columns - 1) / $columns}]
+    set pitch [expr {$side + 1.4}]
+    set half [expr {$side / 2.0 + 0.6}]
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + $half + ($i % $columns) * $pitch}]
+        set y [expr {$y0 + $half + ($i / $columns) * $pitch}]
+        place cap_cmim [list w $side l $side] $x $y
+        lappend centres [list $x $y]
+    }
+    set x1 [expr {$x0 + 2 * $half + (min($count, $columns) - 1) * $pitch}]
+    set y1 [expr {$y0 + 2 * $half + ($rows - 1) * $pitch}]
+    rect m5 $x0 $y0 $x1 $y1
+
+    set reach [expr {$side / 2.0 - 1.0}]
+    for {set i 1} {$i < $count} {incr i} {
+        lassign [lindex $centres $i] x y
+        if {$i % $columns} {
+            lassign [lindex $centres $i-1] xa
+            rect m6 [expr {$xa + $reach}] [expr {$y - 1.0}] [expr {$x - $reach}] [expr {$y + 1.0}]
+        } else {
+            lassign [lindex $centres $i-$columns] x ya
+            rect m6 [expr {$x - 1.0}] [expr {$ya + $reach}] [expr {$x + 1.0}] [expr {$y - $reach}]
+        }
+    }
+    return [list $centres $x1 $y1]
+}
+
+# ------------------------------------------------------------------------------
+# Conveyor cells
 # ------------------------------------------------------------------------------
 
 # Ports leave on M4 risers at these x, down to the cell's lower edge at y = 0.
-array set portx {AVSS 0.8 Y 7.4 XA 8.2 XB 9.0 NB 12.2 NC 13.0 PC 13.8 PB 44.0 Z 45.0 AVDD 46.0}
+# A cell with two outputs takes XA and XB, one with a single output X.
+array set portx {
+    AVSS 0.8   Y 7.4   X 8.2   XA 8.2   XB 9.0   NB 12.2   NC 13.0   PC 13.8
+    PB   44.0  AVDD 46.0   Z 66.5
+}
 
-proc vcii_cell {} {
+# VCII4's FVF compensation: resistor kind, width and length, and the side and
+# number of its MIM units
+array set fvfcomp {
+    kind  rhigh   w 1    l 40
+    side  18      units  4
+}
+
+# one track height for each output, from index 'first' of a row's tracks
+proc per_output {outputs heights first} {
+    set result {}
+    foreach output $outputs y [lrange $heights $first end] {
+        if {$output ne ""} { dict set result $output $y }
+    }
+    return $result
+}
+
+# Regulated Y input and Y-to-X mirror of a conveyor with the given outputs.
+# Every mirror and sink row takes one centroid order between dummies, the Y
+# branch outside and the outputs inside. Returns the cell's width and the
+# heights that a Z buffer beside it uses.
+proc conveyor_rows {outputs} {
     global portx
-    load vcii
-    box values 0 0 0 0
+    set order [concat Y $outputs]
+    set order [concat dummy $order [lreverse $order] dummy]
+    set count [llength $outputs]
+    set last [expr {[llength $order] - 2}]
 
-    # --- other NMOS, source and drain tracks below, gate tracks above ---------
+    # --- Y input NMOS, source and drain tracks below, gate tracks above -------
 
     set yo 8.0
-    lassign {7.2 6.3 5.4 4.5 3.6 2.7 1.8} tD tY tG tAVSS tpcx tfn tZ
+    lassign {7.2 6.3 5.4 4.5 3.6} tD tY tG tAVSS tpcx
     foreach {name w l x} {m1a 10 0.5 2.0  m1b 10 0.5 4.6  m1c 10 0.5 7.2  m1d 10 0.5 9.8
-                          m2 1 4 14.0  mnx 2 2 19.0  mfs 4 2 23.0  mf2 2 4 28.0} {
+                          m2 1 4 14.0  mnx 2 2 19.0} {
         mos $name n $w $l $x [expr {$yo + $w / 2.0}]
     }
     foreach name {m1a m1b m1c m1d} {
@@ -194,113 +281,104 @@ proc vcii_cell {} {
     }
     sd m2 D $tG
     sd mnx D $tpcx
-    sd mfs D $tfn
-    sd mf2 D $tZ
-    foreach name {m2 mnx mfs mf2} { sd $name S $tAVSS }
+    foreach name {m2 mnx} { sd $name S $tAVSS }
 
+    # Two gate tracks above these are left to a Z buffer.
     set gG  [expr {$yo + 10.9}]
     set gY  [expr {$gG + 0.9}]
     set gNB [expr {$gG + 1.8}]
-    set gfn [expr {$gG + 2.7}]
-    set gXA [expr {$gG + 3.6}]
     foreach name {m1a m1b m1c m1d} { gate $name $gG; stack [u $name x] $gG 2 3 }
-    foreach {name y} [list m2 $gY mnx $gNB mfs $gNB mf2 $gfn] { gate $name $y; stack [u $name x] $y 2 3 }
+    foreach {name y} [list m2 $gY mnx $gNB] { gate $name $y; stack [u $name x] $y 2 3 }
 
-    # follower with its well on Z
-    foreach {name x} {mf1a 36.0 mf1b 39.0} {
-        mos $name p 10 1 $x [expr {$yo + 5.0}]
-        sd $name D $tfn
-        sd $name S $tZ
-        gate $name $gXA
-        stack $x $gXA 2 3
-    }
-    rect nwell 33.6 [expr {$yo - 0.9}] 43.6 [expr {$yo + 10.9}]
-    tie n 42.2 [expr {$yo - 0.2}] 42.6 [expr {$yo + 10.2}]
-    rect m1 42.2 [expr {$tZ - 0.2}] 42.6 $yo
-    stack 42.4 $tZ 1 3
-
-    # compensation resistors, two 20 um strips each, joined on top
-    set xr 50.0
-    set yr 19.4
-    place rhigh {w 1 l 20 nx 4 bar 0 guard 1 snake 0} $xr $yr
-    set padlo [expr {$yr - 10.28}]
-    set padhi [expr {$yr + 10.28}]
-    foreach i {0 2} {
-        set x0 [expr {$xr - 2.22 + $i * 1.48}]
-        rect m1 [expr {$x0 - 0.3}] [expr {$padhi - 0.145}] [expr {$x0 + 1.78}] [expr {$padhi + 0.145}]
-    }
-    lassign [list $tG 6.3 $tfn 3.6] yG ygz yfn yfz
-    foreach i {0 1 2 3} y [list $yG $ygz $yfn $yfz] {
-        set x [expr {$xr - 2.22 + $i * 1.48}]
-        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $padlo
+    # loop compensation, the capacitor beside the NMOS rows
+    lassign [strips rhigh 1 40 2 24.0 1.66] xs padlo ring
+    lassign $xs xG xgz
+    # gz shares the height of the Y track, to its right
+    set ygz $tY
+    foreach x $xs y [list $tG $ygz] {
+        rect m2 [expr {$x - 0.1}] $padlo [expr {$x + 0.1}] $y
         stack $x $y 2 3
     }
-    stack $xr [expr {$yr - 10.99}] 1 2
-    rect m2 [expr {$xr - 0.15}] $tAVSS [expr {$xr + 0.15}] [expr {$yr - 10.99}]
-    stack $xr $tAVSS 2 3
+    stack $ring $tAVSS 1 3
+
+    # The capacitor clears the NMOS rows' last dummy by 5.3 um, room for the
+    # top plate's tab.
+    set xcap [expr {2.0 + 4.0 * ($last + 1) + 6.64}]
+    lassign [lindex [mim 24 1 $xcap 24.2] 0 0] xc yc
+    set xtab [expr {$xc - 15.2}]
+    rect m6 [expr {$xc - 16.1}] [expr {$yc - 1.0}] [expr {$xc - 10.7}] [expr {$yc + 1.0}]
+    stack $xtab $yc 4 6
+    riser $xtab $ygz $yc
+
+    # bottom plate to AVSS
+    set xss [expr {$xc + 9.8}]
+    rect m5 [expr {$xss - 0.7}] $tAVSS [expr {$xss + 0.7}] [expr {$yc - 12.0}]
+    stack $xss $tAVSS 3 5
 
     # channel tracks
     hwire m3 $tD    1.0 11.0
-    hwire m3 $tY    1.0 31.0
-    hwire m3 $tG    1.0 [expr {$xr - 2.22}]
-    hwire m3 $tAVSS 1.0 100.0
-    hwire m3 $tpcx  1.0 21.0
-    hwire m3 $tfn   1.0 [expr {$xr + 0.74}]
-    hwire m3 $tZ    1.0 45.5
-    hwire m3 $ygz   [expr {$xr - 0.74}] 68.7
-    hwire m3 $yfz   [expr {$xr + 2.22}] 67.5
+    hwire m3 $tY    1.0 11.0
+    hwire m3 $ygz   $xgz $xtab
+    hwire m3 $tG    1.0 40.0
+    hwire m3 $tAVSS 1.0 $xss
+    hwire m3 $tpcx  1.0 18.0
     hwire m3 $gG    1.0 11.0
     hwire m3 $gY    1.0 15.0
-    hwire m3 $gNB   1.0 24.0
-    hwire m3 $gfn   1.0 29.0
-    hwire m3 $gXA   1.0 40.0
+    hwire m3 $gNB   1.0 19.0
 
     # substrate ties
     set ybase 0.6
-    tie p 0.0 $ybase 44.0 [expr {$ybase + 0.3}]
-    set yt2 [expr {$gXA + 0.9}]
-    tie p 0.0 $yt2 32.0 [expr {$yt2 + 0.3}]
-    foreach x {3.6 30.0} {
+    set yt2 [expr {$gG + 5.5}]
+    # This tie stops short of the resistor's guard ring, whose Activ lies
+    # outside the thick oxide that the tie carries (TGO.b).
+    tie p 0.0 $yt2 20.5 [expr {$yt2 + 0.3}]
+    foreach x {3.6 21.3} {
         stack $x [expr {$ybase + 0.15}] 1 2
         rect m2 [expr {$x - 0.15}] [expr {$ybase + 0.15}] [expr {$x + 0.15}] $tAVSS
         stack $x $tAVSS 2 3
     }
 
-    # --- NMOS mirror rows, centroid order A B C C B A between dummies ---------
+    # --- NMOS mirror rows -----------------------------------------------------
 
     set yns [expr {$yt2 + 0.3 + 1.0 + 4.0}]
-    set ns [row ns n 8 2 2.0 4.0 $yns {dummy MYB MAN MBN MBN MAN MYB dummy}]
-    lassign [tracks $yns 4] sAVSS sys san sbn
+    set ns [row ns n 8 2 2.0 4.0 $yns $order]
+    set heights [tracks $yns [expr {2 + $count}]]
+    lassign $heights sAVSS sys
+    set san [per_output $outputs $heights 2]
     foreach {name role} $ns {
         sd $name S $sAVSS
         switch $role {
             dummy { sd $name D $sAVSS; gatetie $name S }
-            MYB { sd $name D $sys }
-            MAN { sd $name D $san }
-            MBN { sd $name D $sbn }
+            Y { sd $name D $sys }
+            default { sd $name D [dict get $san $role] }
         }
     }
-    set busNB [gatebus {ns1 ns2 ns3 ns4 ns5 ns6}]
-    hwire m3 $sAVSS 0.5 31.5
-    foreach y [list $sys $san $sbn] { hwire m3 $y 4.5 27.5 }
+    set busNB [gatebus [list ns1 ns$last]]
+    set xend [expr {[u ns$last x] + 1.5}]
+    set xdummy [expr {[u ns[expr {$last + 1}] S] + 0.3}]
+    hwire m3 $sAVSS 0.5 $xdummy
+    foreach y [lrange $heights 1 end] { hwire m3 $y 4.5 $xend }
 
     set ync [expr {$yns + 4.0 + 0.6 + 1.6 + 4.0}]
-    set nc [row nc n 8 1 2.0 4.0 $ync {dummy MYC MANC MBNC MBNC MANC MYC dummy}]
-    lassign [tracks $ync 7] cAVSS cys can cbn cY cXA cXB
+    set nc [row nc n 8 1 2.0 4.0 $ync $order]
+    set heights [tracks $ync [expr {3 + 2 * $count}]]
+    lassign $heights cAVSS cys
+    set can [per_output $outputs $heights 2]
+    set cY [lindex $heights [expr {2 + $count}]]
+    set cX [per_output $outputs $heights [expr {3 + $count}]]
     foreach {name role} $nc {
         switch $role {
             dummy { sd $name S $cAVSS; sd $name D $cAVSS; gatetie $name S }
-            MYC  { sd $name S $cys; sd $name D $cY }
-            MANC { sd $name S $can; sd $name D $cXA }
-            MBNC { sd $name S $cbn; sd $name D $cXB }
+            Y { sd $name S $cys; sd $name D $cY }
+            default { sd $name S [dict get $can $role]; sd $name D [dict get $cX $role] }
         }
     }
-    set busNC [gatebus {nc1 nc2 nc3 nc4 nc5 nc6}]
-    hwire m3 $cAVSS 0.5 31.5
-    foreach y [list $cys $can $cbn $cY $cXA $cXB] { hwire m3 $y 4.5 27.5 }
+    set busNC [gatebus [list nc1 nc$last]]
+    hwire m3 $cAVSS 0.5 $xdummy
+    foreach y [lrange $heights 1 end] { hwire m3 $y 4.5 $xend }
 
     set yt3 [expr {$busNC + 1.2}]
-    tie p 0.0 $yt3 32.0 [expr {$yt3 + 0.3}]
+    tie p 0.0 $yt3 [expr {$xdummy + 0.6}] [expr {$yt3 + 0.3}]
 
     # --- PMOS, one well on AVDD ------------------------------------------------
 
@@ -308,76 +386,79 @@ proc vcii_cell {} {
 
     # cascodes of the Y-to-X mirror
     set ypc [expr {$nwb + 1.6 + 4.0}]
-    set pc [row pc p 8 1 2.0 4.0 $ypc {dummy MDC MAPC MBPC MBPC MAPC MDC dummy}]
-    lassign [tracks $ypc 7] qAVDD qdp qap qbp qD qXA qXB
+    set pc [row pc p 8 1 2.0 4.0 $ypc $order]
+    set heights [tracks $ypc [expr {3 + 2 * $count}]]
+    lassign $heights qAVDD qdp
+    set qap [per_output $outputs $heights 2]
+    set qD [lindex $heights [expr {2 + $count}]]
+    set qX [per_output $outputs $heights [expr {3 + $count}]]
     foreach {name role} $pc {
         switch $role {
             dummy { sd $name S $qAVDD; sd $name D $qAVDD; gatetie $name S }
-            MDC  { sd $name S $qdp; sd $name D $qD }
-            MAPC { sd $name S $qap; sd $name D $qXA }
-            MBPC { sd $name S $qbp; sd $name D $qXB }
+            Y { sd $name S $qdp; sd $name D $qD }
+            default { sd $name S [dict get $qap $role]; sd $name D [dict get $qX $role] }
         }
     }
-    hwire m3 $qAVDD 0.5 52.0
-    foreach y [list $qdp $qap $qbp $qD $qXA $qXB] { hwire m3 $y 4.5 27.5 }
+    foreach y [lrange $heights 1 end] { hwire m3 $y 4.5 $xend }
 
     # bias devices beside the cascodes
     mos mpx p 1 5 37.0 $ypc
     mos m2l p 4 2 41.5 $ypc
-    mos mfpa p 8 2 46.0 $ypc
-    mos mfpb p 8 2 50.0 $ypc
     gatetie mpx D
-    foreach name {mpx m2l mfpa mfpb} { sd $name S $qAVDD }
+    foreach name {mpx m2l} { sd $name S $qAVDD }
+    hwire m3 $qAVDD 0.5 [expr {$portx(AVDD) + 0.5}]
     set qG [expr {$ypc - 0.9}]
-    set qZ [expr {$ypc + 0.9}]
     sd m2l D $qG
     hwire m3 $qG 39.0 40.5
-    sd mfpa D $qZ
-    sd mfpb D $qZ
-    hwire m3 $qZ 44.5 49.0
-    set buspcx [gatebus {pc1 pc2 pc3 pc4 pc5 pc6}]
+    set buspcx [gatebus [list pc1 pc$last]]
     # The pcx bus would cross the dummy's gate pad, so it jogs one level up.
     set jog [expr {$buspcx + 0.7}]
+    set xjog [expr {[u pc$last x] + 1.4}]
     gate mpx $jog
-    rect m2 27.4 [expr {$buspcx - 0.195}] 27.8 [expr {$jog + 0.195}]
-    rect m2 27.4 [expr {$jog - 0.195}] [expr {[u mpx x] + 0.15}] [expr {$jog + 0.195}]
-    rect m2 [expr {[u pc6 x] + 0.3}] [expr {$buspcx - 0.195}] 27.8 [expr {$buspcx + 0.195}]
-    foreach name {m2l mfpa mfpb} { gate $name $buspcx }
-    rect m2 [u m2l x] [expr {$buspcx - 0.195}] [u mfpb x] [expr {$buspcx + 0.195}]
+    rect m2 $xjog [expr {$buspcx - 0.195}] [expr {$xjog + 0.4}] [expr {$jog + 0.195}]
+    rect m2 $xjog [expr {$jog - 0.195}] [expr {[u mpx x] + 0.15}] [expr {$jog + 0.195}]
+    rect m2 [expr {[u pc$last x] + 0.3}] [expr {$buspcx - 0.195}] [expr {$xjog + 0.4}] [expr {$buspcx + 0.195}]
+    gate m2l $buspcx
+    rect m2 [u m2l x] [expr {$buspcx - 0.195}] [expr {$portx(PB) + 0.2}] [expr {$buspcx + 0.195}]
 
     # Y-to-X mirror, 18 um units
     set ypm [expr {$buspcx + 1.2 + 9.0}]
-    set pm [row pm p 18 6 4.0 8.0 $ypm {dummy MD MAP MBP MBP MAP MD dummy}]
-    lassign [tracks $ypm 4] mAVDD mdp map mbp
+    set pm [row pm p 18 6 4.0 8.0 $ypm $order]
+    set heights [tracks $ypm [expr {2 + $count}]]
+    lassign $heights mAVDD mdp
+    set map [per_output $outputs $heights 2]
     foreach {name role} $pm {
         sd $name S $mAVDD
         switch $role {
             dummy { sd $name D $mAVDD; gatetie $name S }
-            MD  { sd $name D $mdp }
-            MAP { sd $name D $map }
-            MBP { sd $name D $mbp }
+            Y { sd $name D $mdp }
+            default { sd $name D [dict get $map $role] }
         }
     }
-    set busD [gatebus {pm1 pm2 pm3 pm4 pm5 pm6}]
-    hwire m3 $mAVDD 0.5 63.5
-    foreach y [list $mdp $map $mbp] { hwire m3 $y 8.5 55.5 }
+    set busD [gatebus [list pm1 pm$last]]
+    set xwell [expr {[u pm[expr {$last + 1}] x] + 4.0}]
+    hwire m3 $mAVDD 0.5 [expr {$xwell - 0.5}]
+    foreach y [lrange $heights 1 end] { hwire m3 $y [expr {[u pm1 x] - 3.5}] [expr {[u pm$last x] + 3.5}] }
 
     set nwt [expr {$busD + 1.6}]
-    rect nwell -0.8 $nwb 64.8 $nwt
-    tie n 0.0 [expr {$nwb + 0.7}] 64.0 [expr {$nwb + 1.0}]
-    tie n 0.0 [expr {$nwt - 1.0}] 64.0 [expr {$nwt - 0.7}]
+    rect nwell -0.8 $nwb [expr {$xwell + 0.8}] $nwt
+    tie n 0.0 [expr {$nwb + 0.7}] $xwell [expr {$nwb + 1.0}]
+    tie n 0.0 [expr {$nwt - 1.0}] $xwell [expr {$nwt - 0.7}]
+
+    set width [expr {max($xc + 13.1, $xwell + 0.8)}]
+    tie p 0.0 $ybase $width [expr {$ybase + 0.3}]
 
     # --- risers ----------------------------------------------------------------
 
     riser 5.0  $sys $cys
-    riser 5.8  $san $can
-    riser 6.6  $sbn $cbn
     riser 14.6 $qdp $mdp
-    riser 15.4 $qap $map
-    riser 16.2 $qbp $mbp
+    foreach output $outputs {
+        set k [lsearch -exact $outputs $output]
+        riser [expr {5.8 + 0.8 * $k}]  [dict get $san $output] [dict get $can $output]
+        riser [expr {15.4 + 0.8 * $k}] [dict get $qap $output] [dict get $map $output]
+    }
     riser 3.0  $tG $gG
     riser 40.0 $tG $qG
-    riser 11.4 $tfn $gfn
     stack 9.8 $busD 2 3
     riser 9.8  $tD $qD $busD
     stack 10.6 $buspcx 2 3
@@ -387,59 +468,160 @@ proc vcii_cell {} {
     foreach y [list $yt2 $yt3] { stack $portx(AVSS) [expr {$y + 0.15}] 1 3 }
     riser $portx(AVSS) 0 $tAVSS $sAVSS $cAVSS [expr {$yt2 + 0.15}] [expr {$yt3 + 0.15}]
     riser $portx(Y)  0 $tY $gY $cY
-    riser $portx(XA) 0 $gXA $cXA $qXA
-    riser $portx(XB) 0 $cXB $qXB
+    foreach output $outputs {
+        riser $portx($output) 0 [dict get $cX $output] [dict get $qX $output]
+    }
     stack $portx(NB) $busNB 2 3
     riser $portx(NB) 0 $gNB $busNB
     stack $portx(NC) $busNC 2 3
     riser $portx(NC) 0 $busNC
     stack $portx(PB) $buspcx 2 3
     riser $portx(PB) 0 $buspcx
-    riser $portx(Z)  0 $tZ $qZ
 
     # PC is a port of the conveyor but no device in it takes that gate.
     vwire m4 $portx(PC) 0 1.0
     foreach y [list [expr {$nwb + 0.85}] [expr {$nwt - 0.85}]] { stack $portx(AVDD) $y 1 3 }
     riser $portx(AVDD) 0 $qAVDD $mAVDD [expr {$nwb + 0.85}] [expr {$nwt - 0.85}]
 
-    # --- capacitors, bottom plates joined on AVSS -----------------------------
+    return [dict create width $width yo $yo tAVSS $tAVSS gNB $gNB ybase $ybase \
+        gspare [list [expr {$gG + 2.7}] [expr {$gG + 3.6}]]]
+}
 
-    set xc 70.0
-    set yc 8.0
-    set pitch 19.4
-    set x1 [expr {$xc + 9.7}]
-    set x2 [expr {$x1 + $pitch}]
-    set y1 [expr {$yc + 9.7}]
-    set y2 [expr {$y1 + $pitch}]
-    set yg [expr {$y2 + 9.6 + 0.2 + 12.6}]
-    set xg [expr {$xc + 12.7}]
-    foreach {w x y} [list 18 $x1 $y1 18 $x2 $y1 18 $x1 $y2 18 $x2 $y2 24 $xg $yg] {
-        place cap_cmim [list w $w l $w] $x $y
-    }
-    rect m5 [expr {$x1 - 9.6}] [expr {$y1 - 9.6}] [expr {$x2 + 9.6}] [expr {$y2 + 9.6}]
-    rect m5 [expr {$xg - 12.6}] [expr {$y2 + 9.0}] [expr {$xg + 12.6}] [expr {$yg - 12.0}]
-    rect m6 [expr {$x1 + 8.0}] [expr {$y1 - 1.0}] [expr {$x2 - 8.0}] [expr {$y1 + 1.0}]
-    rect m6 [expr {$x1 + 8.0}] [expr {$y2 - 1.0}] [expr {$x2 - 8.0}] [expr {$y2 + 1.0}]
-    rect m6 [expr {$x1 - 1.0}] [expr {$y1 + 8.0}] [expr {$x1 + 1.0}] [expr {$y2 - 8.0}]
-
-    # top plates out on TopMetal1 tabs
-    rect m6 66.6 [expr {$y1 - 1.0}] [expr {$xc + 2.0}] [expr {$y1 + 1.0}]
-    stack 67.5 $y1 4 6
-    riser 67.5 $yfz $y1
-    rect m6 66.6 [expr {$yg - 1.0}] [expr {$xc + 2.0}] [expr {$yg + 1.0}]
-    stack 68.7 $yg 4 6
-    riser 68.7 $ygz $yg
-
-    # bottom plates to AVSS
-    rect m5 99.0 $tAVSS 100.4 [expr {$yc + 1.0}]
-    stack 99.7 $tAVSS 3 5
-
-    # port labels of the conveyor
-    foreach name {AVSS Y XA XB NB NC PC PB Z AVDD} {
+# port labels on the cell's lower edge
+proc cell_ports {names} {
+    global portx
+    foreach name $names {
         box values [expr {$portx($name) - 0.18}] 0 [expr {$portx($name) + 0.18}] 0.36
         label $name FreeSans 0.3 0 0 0 c metal4
         port make
     }
+}
+
+proc coreconveyor_cell {} {
+    load coreconveyor
+    box values 0 0 0 0
+    conveyor_rows X
+    cell_ports {AVSS Y X NB NC PC PB AVDD}
+}
+
+# ------------------------------------------------------------------------------
+# Conveyor with Z buffer
+# ------------------------------------------------------------------------------
+
+# FVF compensation of the Z buffer from fvfcomp: the resistor right of x with
+# its ring from y0 up, fn on its first strip, and the MIM units above the
+# buffer from (xc, yc). The resistor is split into an even number of strips
+# of at most 20 um, which fit under the gate tracks. Returns the right edge
+# of the resistor and the x of the plate's AVSS strap.
+proc fvf_compensation {x y0 xc yc tfn tAVSS} {
+    global fvfcomp
+    set count [expr {2 * int(ceil($fvfcomp(l) / 40.0))}]
+    set span [expr {$count * ($fvfcomp(w) + 0.48) - 0.48}]
+    set xr [expr {$x + $span / 2.0 + 0.71}]
+    lassign [strips $fvfcomp(kind) $fvfcomp(w) $fvfcomp(l) $count $xr $y0] xs padlo ring
+    set yfz 6.3
+    foreach xstrip [list [lindex $xs 0] [lindex $xs end]] y [list $tfn $yfz] {
+        rect m2 [expr {$xstrip - 0.1}] $padlo [expr {$xstrip + 0.1}] $y
+        stack $xstrip $y 2 3
+    }
+    hwire m3 $tfn $x [lindex $xs 0]
+    stack $ring $tAVSS 1 3
+
+    # top plates out on a TopMetal1 tab below the lower right unit
+    lassign [mim $fvfcomp(side) $fvfcomp(units) $xc $yc] centres x1 y1
+    set columns [expr {int(ceil(sqrt($fvfcomp(units))))}]
+    set xtab [lindex $centres [expr {min($columns, $fvfcomp(units)) - 1}] 0]
+    rect m6 [expr {$xtab - 1.0}] [expr {$yc - 3.5}] [expr {$xtab + 1.0}] [expr {$yc + 1.9}]
+    set ytab [expr {$yc - 2.6}]
+    stack $xtab $ytab 4 6
+    riser $xtab $yfz $ytab
+    hwire m3 $yfz [expr {min($xtab, [lindex $xs end])}] [expr {max($xtab, [lindex $xs end])}]
+
+    # bottom plates to AVSS
+    set xss [expr {$x1 - 0.7}]
+    rect m5 [expr {$xss - 0.7}] $tAVSS [expr {$xss + 0.7}] [expr {$yc + 0.6}]
+    stack $xss $tAVSS 3 5
+    return [list [expr {$xr + $span / 2.0 + 0.71}] $xss]
+}
+
+proc vcii_cell {} {
+    global portx
+    load vcii
+    box values 0 0 0 0
+    set rows [conveyor_rows X]
+    dict with rows {}
+    lassign {2.7 1.8 7.2} tfn tZ tAVDD
+    lassign $gspare gPB gX
+    # fn and PB share a gate track, apart in x
+    set gfn $gPB
+
+    # --- Z buffer source, well on AVDD ----------------------------------------
+
+    foreach {name x} {mfpa 57.5 mfpb 61.5} {
+        mos $name p 8 2 $x [expr {$yo + 4.0}]
+        sd $name D $tZ
+        sd $name S $tAVDD
+        gate $name $gPB
+        stack $x $gPB 2 3
+    }
+    rect nwell 55.2 [expr {$yo - 0.9}] 65.2 [expr {$yo + 8.9}]
+    tie n 63.8 [expr {$yo - 0.2}] 64.2 [expr {$yo + 8.2}]
+    rect m1 63.8 [expr {$tAVDD - 0.2}] 64.2 $yo
+    stack 64.0 $tAVDD 1 3
+
+    # --- NMOS, shunt device and follower sink ---------------------------------
+
+    foreach {name w l x} {mfs 4 2 68.5  mf2 2 4 73.0} {
+        mos $name n $w $l $x [expr {$yo + $w / 2.0}]
+        sd $name S $tAVSS
+    }
+    sd mfs D $tfn
+    sd mf2 D $tZ
+    gate mfs $gNB
+    stack 68.5 $gNB 2 3
+    gate mf2 $gfn
+    stack 73.0 $gfn 2 3
+
+    # --- follower with its well on Z ------------------------------------------
+
+    foreach {name x} {mf1a 80.5 mf1b 83.5} {
+        mos $name p 10 1 $x [expr {$yo + 5.0}]
+        sd $name D $tfn
+        sd $name S $tZ
+        gate $name $gX
+        stack $x $gX 2 3
+    }
+    rect nwell 78.1 [expr {$yo - 0.9}] 88.1 [expr {$yo + 10.9}]
+    tie n 86.7 [expr {$yo - 0.2}] 87.1 [expr {$yo + 10.2}]
+    rect m1 86.7 [expr {$tZ - 0.2}] 87.1 $yo
+    stack 86.9 $tZ 1 3
+
+    # --- compensation ---------------------------------------------------------
+
+    lassign [fvf_compensation 89.5 1.66 55.4 27.0 $tfn $tAVSS] xright xss
+
+    # --- tracks, ties and ports -----------------------------------------------
+
+    hwire m3 $tZ    [u mfpa D] 86.9
+    hwire m3 $tfn   [u mfs D] 89.5
+    hwire m3 $tAVDD $portx(AVDD) 64.0
+    hwire m3 $tAVSS 1.0 $xss
+    hwire m3 $gNB   19.0 68.5
+    hwire m3 $gPB   $portx(PB) 61.5
+    hwire m3 $gfn   71.5 73.0
+    hwire m3 $gX    $portx(X) 83.5
+    riser 71.5 $tfn $gfn
+    stack $portx(X) $gX 3 4
+    stack $portx(PB) $gPB 3 4
+    stack $portx(AVDD) $tAVDD 3 4
+    riser $portx(Z) 0 $tZ
+
+    tie p [expr {$width - 1.0}] $ybase [expr {max($xright, $xss + 0.7)}] [expr {$ybase + 0.3}]
+    stack 76.7 [expr {$ybase + 0.15}] 1 2
+    rect m2 76.55 [expr {$ybase + 0.15}] 76.85 $tAVSS
+    stack 76.7 $tAVSS 2 3
+
+    cell_ports {AVSS Y X Z NB NC PC PB AVDD}
 }
 
 # ------------------------------------------------------------------------------
@@ -452,8 +634,26 @@ proc label_port {name x y layer} {
     port make
 }
 
+# right edge of a drawn cell
+proc right_edge {cell} {
+    load $cell
+    select top cell
+    return [lindex [box values] 2]
+}
+
 proc outcore_cell {} {
     global portx
+
+    # conveyors side by side, 1.7 um apart
+    set placed {}
+    set x0 0.0
+    foreach {instance cell Y X Z} {XV3 coreconveyor YN y4 {}
+                                   XV4 vcii         y4 B  VOUT
+                                   XV5 coreconveyor YP B  {}} {
+        lappend placed $cell $x0 $Y $X $Z
+        set x0 [expr {$x0 + [right_edge $cell] + 1.7}]
+    }
+
     load outcore
     box values 0 0 0 0
 
@@ -468,10 +668,10 @@ proc outcore_cell {} {
         incr k
     }
     set spans [dict create]
-    foreach {instance x0 Y XA Z} {XV3 0.0 YN y4 {} XV4 112.0 y4 B VOUT XV5 224.0 YP B {}} {
+    foreach {cell x0 Y X Z} $placed {
         box values $x0 $yv $x0 $yv
-        getcell vcii child 0 0 parent $x0 $yv
-        foreach {port net} [list AVSS AVSS AVDD AVDD XB AVDD NB NB NC NC PC PC PB PB Y $Y XA $XA Z $Z] {
+        getcell $cell child 0 0 parent $x0 $yv
+        foreach {port net} [list AVSS AVSS AVDD AVDD NB NB NC NC PC PC PB PB Y $Y X $X Z $Z] {
             if {$net eq ""} { continue }
             set x [expr {$x0 + $portx($port)}]
             riser $x [dict get $bus $net] $yv
@@ -652,6 +852,7 @@ proc outcore_cell {} {
 # Build
 # ------------------------------------------------------------------------------
 
+coreconveyor_cell
 vcii_cell
 outcore_cell
 select top cell
