@@ -21,8 +21,19 @@ XMPXN pcx  NB   AVSS  AVSS sg13_hv_nmos w=2u   l=2u
 
 * Y bias sink, five matched units of 5 uA
 * 476 um^2 a unit for 0.22% sigma at gm/Id near 7
-XMS0C A    ncx  sa    AVSS sg13_hv_nmos w=20u  l=1u
-XMS0  sa   NB   AVSS  AVSS sg13_hv_nmos w=140u l=17u
+* The sink and the diode are repeated units of the leg devices. Single wide
+* devices mirrored 0.7% off a unit, and the 37 nA left between the legs
+* ramped CINT up in one half and down in the other.
+XMS0C A    ncx  sa    AVSS sg13_hv_nmos w=4u   l=1u
+XMS1C A    ncx  sa    AVSS sg13_hv_nmos w=4u   l=1u
+XMS2C A    ncx  sa    AVSS sg13_hv_nmos w=4u   l=1u
+XMS3C A    ncx  sa    AVSS sg13_hv_nmos w=4u   l=1u
+XMS4C A    ncx  sa    AVSS sg13_hv_nmos w=4u   l=1u
+XMS0  sa   NB   AVSS  AVSS sg13_hv_nmos w=28u  l=17u
+XMS1  sa   NB   AVSS  AVSS sg13_hv_nmos w=28u  l=17u
+XMS2  sa   NB   AVSS  AVSS sg13_hv_nmos w=28u  l=17u
+XMS3  sa   NB   AVSS  AVSS sg13_hv_nmos w=28u  l=17u
+XMS4  sa   NB   AVSS  AVSS sg13_hv_nmos w=28u  l=17u
 
 * common-gate input
 XMCG  ymir reg  A     AVSS sg13_hv_nmos w=20u  l=1u
@@ -41,8 +52,16 @@ XCR   rz   AVSS cap_cmim w=20u l=20u
 * ------------------------------------------------------------------------------
 
 * wide-swing diode, five units of the leg device
-XMDC  ymir pcx  pd    AVDD sg13_hv_pmos w=40u  l=1u
-XMD   pd   ymir AVDD  AVDD sg13_hv_pmos w=180u l=6u
+XMD0C ymir pcx  pd    AVDD sg13_hv_pmos w=8u   l=1u
+XMD1C ymir pcx  pd    AVDD sg13_hv_pmos w=8u   l=1u
+XMD2C ymir pcx  pd    AVDD sg13_hv_pmos w=8u   l=1u
+XMD3C ymir pcx  pd    AVDD sg13_hv_pmos w=8u   l=1u
+XMD4C ymir pcx  pd    AVDD sg13_hv_pmos w=8u   l=1u
+XMD0  pd   ymir AVDD  AVDD sg13_hv_pmos w=36u  l=6u
+XMD1  pd   ymir AVDD  AVDD sg13_hv_pmos w=36u  l=6u
+XMD2  pd   ymir AVDD  AVDD sg13_hv_pmos w=36u  l=6u
+XMD3  pd   ymir AVDD  AVDD sg13_hv_pmos w=36u  l=6u
+XMD4  pd   ymir AVDD  AVDD sg13_hv_pmos w=36u  l=6u
 
 * ------------------------------------------------------------------------------
 * Inverting leg, -beta6*Iy

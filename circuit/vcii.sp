@@ -46,25 +46,26 @@ XMAPC X    pcx  ap    AVDD sg13_hv_pmos w=16u  l=1u
 XMANC X    NC   an    AVSS sg13_hv_nmos w=16u  l=1u
 XMAN  an   NB   AVSS  AVSS sg13_hv_nmos w=16u  l=2u
 
-
 * ------------------------------------------------------------------------------
 * Z buffer, folded FVF
 * ------------------------------------------------------------------------------
 
 * follower, well on its source
-XMF1  fn   X    Z     Z    sg13_hv_pmos w=20u  l=1u
-XMFS  fn   NB   AVSS  AVSS sg13_hv_nmos w=4u   l=2u
+XMF1  fn   X    Z     Z    sg13_hv_pmos w=40u  l=1u
+XMFS  fn   NB   AVSS  AVSS sg13_hv_nmos w=8u   l=2u
 
 * shunt device and source
-XMF2  Z    fn   AVSS  AVSS sg13_hv_nmos w=2u   l=4u
-XMFP  Z    PB   AVDD  AVDD sg13_hv_pmos w=16u  l=2u
+* The 30 uA source lifts VOUT by 0.24 V within the edge of node B, so the
+* shunt gate moves about 0.1 V at an edge instead of cutting off.
+XMF2  Z    fn   AVSS  AVSS sg13_hv_nmos w=16u  l=1u
+XMFP  Z    PB   AVDD  AVDD sg13_hv_pmos w=48u  l=2u
 
 * FVF compensation
-XRF   fn   fz   AVSS  rhigh w=1u l=40u
-* four 18 um units, since the kit's MIM stops at 30 um a side
-XCF1  fz   AVSS cap_cmim w=18u l=18u
-XCF2  fz   AVSS cap_cmim w=18u l=18u
-XCF3  fz   AVSS cap_cmim w=18u l=18u
-XCF4  fz   AVSS cap_cmim w=18u l=18u
+* rppd, because rhigh's steep rise in the cold stretched this network's own
+* time constant to 0.24 us at ss_cold and left a slow tail on VOUT. 11 kOhm
+* and 3 pF make 34 ns there.
+XRF   fn   fz   AVSS  rppd w=1u l=40u
+XCF1  fz   AVSS cap_cmim w=30u l=30u
+XCF2  fz   AVSS cap_cmim w=30u l=30u
 
 .ends vcii
