@@ -243,8 +243,8 @@ array set portx {
 # VCII4's FVF compensation: resistor kind, width and length, and the side and
 # number of its MIM units
 array set fvfcomp {
-    kind  rhigh   w 1    l 40
-    side  18      units  4
+    kind  rppd    w 1    l 40
+    side  30      units  2
 }
 
 # one track height for each output, from index 'first' of a row's tracks
@@ -557,69 +557,74 @@ proc vcii_cell {} {
 
     # --- Z buffer source, well on AVDD ----------------------------------------
 
-    foreach {name x} {mfpa 57.5 mfpb 61.5} {
+    foreach {name x} {mfpa 57.5 mfpb 61.5 mfpc 65.5 mfpd 69.5 mfpe 73.5 mfpf 77.5} {
         mos $name p 8 2 $x [expr {$yo + 4.0}]
         sd $name D $tZ
         sd $name S $tAVDD
         gate $name $gPB
         stack $x $gPB 2 3
     }
-    rect nwell 55.2 [expr {$yo - 0.9}] 65.2 [expr {$yo + 8.9}]
-    tie n 63.8 [expr {$yo - 0.2}] 64.2 [expr {$yo + 8.2}]
-    rect m1 63.8 [expr {$tAVDD - 0.2}] 64.2 $yo
-    stack 64.0 $tAVDD 1 3
+    # A tie at each end keeps every unit within LU.a's 20 um of one.
+    rect nwell 53.8 [expr {$yo - 0.9}] 81.2 [expr {$yo + 8.9}]
+    foreach x {55.0 80.0} {
+        tie n [expr {$x - 0.2}] [expr {$yo - 0.2}] [expr {$x + 0.2}] [expr {$yo + 8.2}]
+        rect m1 [expr {$x - 0.2}] [expr {$tAVDD - 0.2}] [expr {$x + 0.2}] $yo
+        stack $x $tAVDD 1 3
+    }
 
-    # --- NMOS, shunt device and follower sink ---------------------------------
+    # --- NMOS, follower sink and shunt device ---------------------------------
 
-    foreach {name w l x} {mfs 4 2 68.5  mf2 2 4 73.0} {
-        mos $name n $w $l $x [expr {$yo + $w / 2.0}]
+    foreach {name l x} {mfs 2 84.5  mf2a 1 88.0  mf2b 1 91.0} {
+        mos $name n 8 $l $x [expr {$yo + 4.0}]
         sd $name S $tAVSS
     }
     sd mfs D $tfn
-    sd mf2 D $tZ
     gate mfs $gNB
-    stack 68.5 $gNB 2 3
-    gate mf2 $gfn
-    stack 73.0 $gfn 2 3
+    stack 84.5 $gNB 2 3
+    foreach name {mf2a mf2b} {
+        sd $name D $tZ
+        gate $name $gfn
+        stack [u $name x] $gfn 2 3
+    }
 
     # --- follower with its well on Z ------------------------------------------
 
-    foreach {name x} {mf1a 80.5 mf1b 83.5} {
+    foreach {name x} {mf1a 97.0 mf1b 100.0 mf1c 103.0 mf1d 106.0} {
         mos $name p 10 1 $x [expr {$yo + 5.0}]
         sd $name D $tfn
         sd $name S $tZ
         gate $name $gX
         stack $x $gX 2 3
     }
-    rect nwell 78.1 [expr {$yo - 0.9}] 88.1 [expr {$yo + 10.9}]
-    tie n 86.7 [expr {$yo - 0.2}] 87.1 [expr {$yo + 10.2}]
-    rect m1 86.7 [expr {$tZ - 0.2}] 87.1 $yo
-    stack 86.9 $tZ 1 3
+    rect nwell 94.6 [expr {$yo - 0.9}] 110.6 [expr {$yo + 10.9}]
+    tie n 109.2 [expr {$yo - 0.2}] 109.6 [expr {$yo + 10.2}]
+    rect m1 109.2 [expr {$tZ - 0.2}] 109.6 $yo
+    stack 109.4 $tZ 1 3
 
     # --- compensation ---------------------------------------------------------
 
-    lassign [fvf_compensation 89.5 1.66 55.4 27.0 $tfn $tAVSS] xright xss
+    lassign [fvf_compensation 112.0 1.66 55.4 27.0 $tfn $tAVSS] xright xss
 
     # --- tracks, ties and ports -----------------------------------------------
 
-    hwire m3 $tZ    [u mfpa D] 86.9
-    hwire m3 $tfn   [u mfs D] 89.5
-    hwire m3 $tAVDD $portx(AVDD) 64.0
+    hwire m3 $tZ    [u mfpa D] 109.4
+    hwire m3 $tfn   [u mfs D] 112.0
+    hwire m3 $tAVDD $portx(AVDD) 80.0
     hwire m3 $tAVSS 1.0 $xss
-    hwire m3 $gNB   19.0 68.5
-    hwire m3 $gPB   $portx(PB) 61.5
-    hwire m3 $gfn   71.5 73.0
-    hwire m3 $gX    $portx(X) 83.5
-    riser 71.5 $tfn $gfn
+    hwire m3 $gNB   19.0 84.5
+    hwire m3 $gPB   $portx(PB) 77.5
+    hwire m3 $gfn   86.5 91.0
+    hwire m3 $gX    $portx(X) 106.0
+    riser 86.5 $tfn $gfn
     stack $portx(X) $gX 3 4
     stack $portx(PB) $gPB 3 4
     stack $portx(AVDD) $tAVDD 3 4
     riser $portx(Z) 0 $tZ
 
     tie p [expr {$width - 1.0}] $ybase [expr {max($xright, $xss + 0.7)}] [expr {$ybase + 0.3}]
-    stack 76.7 [expr {$ybase + 0.15}] 1 2
-    rect m2 76.55 [expr {$ybase + 0.15}] 76.85 $tAVSS
-    stack 76.7 $tAVSS 2 3
+    stack 93.2 [expr {$ybase + 0.15}] 1 2
+    rect m2 93.05 [expr {$ybase + 0.15}] 93.35 $tAVSS
+    stack 93.2 $tAVSS 2 3
 
     cell_ports {AVSS Y X Z NB NC PC PB AVDD}
 }
