@@ -26,18 +26,24 @@
 .param dv = {vdd - 3.3}
 .param ic_cint = {2.226 + 1.738*dv + 0.228*dv*dv - (0.0233 - 0.0032*dv)*cp/1p}
 .ic v(xdut.xint.cint)={ramp > 0 ? 0 : ic_cint}
-.ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.6}
+.ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.625}
 .ic v(xdut.vmid)={ramp > 0 ? 0 : vdd/2}
 
-* The servo's sense filters start at the plate mean. The hint on the pair's
-* sources is needed because the operating point with the pair exactly balanced
-* did not converge at ss_cold with Cp = 0.
+* The servo's sense filters start at the plate mean.
 .ic v(xdut.xservo.ea)={ramp > 0 ? 0 : vdd/2}
 .ic v(xdut.xservo.ef)={ramp > 0 ? 0 : vdd/2}
 .ic v(xdut.xservo.ra)={ramp > 0 ? 0 : vdd/2}
 .ic v(xdut.xservo.rf)={ramp > 0 ? 0 : vdd/2}
-.nodeset v(xdut.xservo.ta)={ramp > 0 ? 0 : vdd/2 - 0.8}
-.nodeset v(xdut.xservo.tb)={ramp > 0 ? 0 : vdd/2 - 0.8}
+
+* clock phases at their levels for CLK low
+* Held only while the operating point is found. Along ngspice's gmin steps the
+* phases flip between rails through the weak cross-coupled keepers of the
+* clock buffer, and the steps could not follow the jump. One sample in four
+* then fell back to a transient operating point, which drops every .ic.
+.ic v(xdut.ph)={ramp > 0 ? 0 : 0}
+.ic v(xdut.phb)={ramp > 0 ? 0 : vdd}
+.ic v(xdut.phd)={ramp > 0 ? 0 : 0}
+.ic v(xdut.phdb)={ramp > 0 ? 0 : vdd}
 
 * supply
 VAVDD  AVDD 0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
