@@ -174,18 +174,20 @@ supply_blocks.rst).
 ============  ==========  ============  =========
 Block         Instances   Current (uA)  Share (%)
 ============  ==========  ============  =========
-bias          XBIAS       21.1          3.5
-clkbuf        XCLK        25.2          4.2
-excite        XEXC, XREF  71.6          12.0
-vcii          XV1, XV2    152.7         25.5
-integrator    XINT        69.1          11.6
-servo         XSERVO      4.3           0.7
-outcore       XOUT        254.0         42.5
-Total (AVDD)              598.0         100.0
+bias          XBIAS       21.1          3.9
+clkbuf        XCLK        25.2          4.7
+excite        XEXC, XREF  90.5          16.9
+conveyor      XV1, XV2    130.7         24.4
+integrator    XINT        68.9          12.9
+servo         XSERVO      4.7           0.9
+outcore       XOUT        193.8         36.2
+Total (AVDD)              534.9         100.0
 ============  ==========  ============  =========
 
 The current into IREF and the clock drive come from outside the IP and are
-not included. The output core's share holds its three conveyors.
+not included. The output core's share holds its three conveyors. The total
+is 35 uA over the 0.5 mA aimed at, mostly the excitation's full-scale copies
+(section 9).
 
 7. Output noise
 ---------------
@@ -233,11 +235,12 @@ command's header and netlist.
 ==========  ==============================================  ===============================================
 Parameter   Meaning                                         Block run
 ==========  ==============================================  ===============================================
-beta_a      conveyor current gain, Y to XA                  vcii, Y current of +-5 uA, X held at Y level
-beta_b      conveyor current gain, Y to XB                  vcii, as beta_a
-alpha       conveyor voltage gain, X to Z                   vcii, XA moved +-0.1 V around node B's level
-ry, rx, rz  Y, X and Z port resistances                     vcii, the same steps and a Z load of +-1 uA
-t_x         lag of the XA current behind the Y current      vcii, 5 ns step with the plate's load on Y
+beta_a      conveyor current gain, Y to XA                  conveyor, Y current of +-5 uA, X held at Y level
+beta_b      conveyor current gain, Y to XB                  conveyor, as beta_a
+alpha       conveyor voltage gain, X to Z                   vcii (VCII4), X moved +-0.1 V around node B
+ry          Y port resistance                               conveyor, the same Y steps
+rx, rz      X and Z port resistances                        vcii, the same X steps and a Z load of +-1 uA
+t_x         lag of the XA current behind the Y current      conveyor, 5 ns step with the plate's load on Y
 kref        2Iref at node A per IREF current                bias and XREF, steered each way
 kfix        fixed excitation share per IREF current         bias
 viref       IREF pin level, riref its input resistance      bias

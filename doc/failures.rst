@@ -39,6 +39,28 @@ scratch runs unless a project bench is named.
    as they were, so every measure failed. The generated deck writes one
    ``alter`` line a case.
 
+2.5 Idle conveyor outputs
+   The first build used one vcii cell with XA, XB and a Z buffer for all five
+   conveyors. Four Z buffers drove nothing and three XB branches were tied to
+   AVDD, which drew about 104 uA of the 598 uA at tt and added their devices
+   to every transient. The plate conveyors (conveyor) now keep XA and XB, the
+   core's VCII3 and VCII5 (coreconveyor) one X output, and VCII4 (vcii) its
+   X output and Z buffer. The supply bench read 0.494 mA at tt on the
+   schematics with the split alone (signoff sim of the supply bench,
+   2026-12-24), before the output buffer of 2.6 added about 20 uA.
+
+2.6 Slow tail of the output buffer
+   At ss_cold VOUT - B still moved 0.93 mV at 40% of the half, decaying with
+   0.24 us (0.15 us at tt). VCII4's FVF had a 10 uA source, which slews VOUT
+   at about 2 mV/ns, so the shunt device cut off at each edge and its gate fn
+   swung 0.5 V. fn pulled the compensation node behind an rhigh resistor,
+   whose value and so whose time constant rise steeply in the cold. The
+   source now gives 30 uA, the shunt device is 16u/1u and the follower runs
+   at 10 uA, so fn moves 0.09 to 0.13 V at an edge. The compensation is rppd
+   1u x 40u with two 30 um cap_cmim units, whose own time constant is 23 to
+   34 ns over the corners. VOUT - B at 40% of the half is now under 2 uV
+   (doc/settling.rst).
+
 3. Integrator
 -------------
 
@@ -62,6 +84,18 @@ scratch runs unless a project bench is named.
 3.5 Leaking upper clamp
    A PMOS clamp on CINT leaked at ff_hot, so R_X fell to 71 MOhm and the DC
    loop gain to 288. The clamp was removed (intgain bench now 918 at ff_hot).
+
+3.6 Icorr moving through each half
+   Icorr still changed by 49 nA after 40% of the half at ss_cold, which was
+   taken for the edge charge at node A returned through the integrator. The
+   cause was a DC difference of 34 to 38 nA between the two steered legs: the
+   Y sink and the diode of VCII6 were single wide devices, which the kit's
+   model mirrors about 0.7% away from five leg units, so Cint ramped up in
+   one half and down in the other. The sink and the diode are now five
+   instances of the leg unit each, the legs differ by 0.7 to 3.4 nA, and
+   Icorr moves at most 12.7 nA after 40% of the half. The edge charge moves
+   Cint by 2 to 3 mV and returns within 0.5 us, so no steering window after
+   the edges was added.
 
 4. Excite, servo and clocks
 ---------------------------
@@ -233,8 +267,11 @@ scratch runs unless a project bench is named.
    36.89% but ss_cold 42.62% (x = +0.9), against 39.1% before. Loads of 26
    and 30 um gave 42.19% and 41.76% at ss_cold, so the replica's timing alone
    cannot hold both corners. With the Cint start moved to the new settled
-   levels, CI reads 36.49% at ff_hot and 42.21% at ss_cold. The row stays
-   open in signoff/pending.
+   levels, CI reads 36.49% at ff_hot and 42.21% at ss_cold. The causes were
+   the output buffer (2.6) and the legs' DC difference (3.6). With both
+   mended, settling reads 21.00, 22.01 and 21.16% at tt, ss_cold and ff_hot
+   on the schematics, and 22.17% at ss_cold with the extracted core (signoff
+   sim of the settling bench, 2026-12-24).
 
 6. Output core layout
 ---------------------
@@ -266,3 +303,29 @@ scratch runs unless a project bench is named.
    buses sit higher and overlap the pads. Metal1 notches at the dummy gate
    ties are filled, the n-wells are widened to the 0.62 um tie enclosure, and
    via pads are raised to the minimum area.
+
+6.6 Redraw for the conveyor cells
+   With the Z buffers gone from VCII3 and VCII5, the AVDD track of the PMOS
+   cascode row no longer reached the AVDD riser, and LVS found the cascode
+   dummies and the sources of MPX and M2L open. The track now runs on to the
+   riser. The thick-oxide substrate tie above the bottom NMOS row came within
+   0.46 um of the loop resistor's guard ring (TGO.b) and now stops short of
+   the ring. A tie drawn as a second strip abutting the first left a 0.04 um
+   Metal1 notch (M1.b) and now overlaps it by 1 um.
+
+6.7 Well ties of the Z buffer's source
+   With VCII4's source grown from two to six 8 um units, the far unit lay
+   about 23 um from the one n-well tie at the well's end, and DRC found LU.a.
+   The well now has a tie at each end, and every unit lies within about
+   12.5 um of one.
+
+6.8 r3_cmc vmax warnings on the Rg pieces
+   Every run with the extracted core prints thousands of r3_cmc warnings
+   that V(i1,c) or V(i2,c) exceeds vmax on the rppd pieces of Rg. The kit's
+   rppd model leaves vmax at the r3_cmc default of 9.9e9 V (ngspice showmod),
+   and in the core bench's log (tt, 2026-12-24) every warning stands before
+   the initial transient solution, none after it. They come from Newton
+   iterates of the operating-point search, in which the inner nodes of the
+   extracted resistor take unbounded trial values. At the solution node B and
+   VRG sit 1.3 to 1.5 V above the substrate, far below vmax, so the warnings
+   do not bear on node B, VRG or any figure.
