@@ -92,6 +92,10 @@ case).
 4. Electrical characteristics
 -----------------------------
 
+The table of this section is that of the previous circuits and was not
+rewritten for this build. The figures of the present circuits, from the CI
+run of 2026-12-24 on commit eabe2d1, are the results table of the README.
+
 The characteristics below are the figures of the CI run of 2026-12-24
 (``bash .ci/run`` with an empty HOME on a clean clone of the commit "Bench
 start of Cint follows the settled levels with the resized replica load",
@@ -158,7 +162,7 @@ current reaches its clamp near 16 uA.
 
 The drawn output core (VCII3, VCII4, VCII5, Rg and the VRG buffer),
 written by ``make plot`` from build/layout/outcore.gds, is shown below. It
-measures 333.9 um by 144.7 um.
+measures 231.4 um by 145.7 um (make layout, 2026-12-24).
 
 .. image:: outcore_layout.png
 
@@ -294,10 +298,13 @@ sweep_linearity.rst and sweep_cp.rst with their figures at each corner.
 
 signoff/pending lists what is still open, and CI prints it.
 
-- Settling misses 40% at ss_cold (42.21% at x = +0.9) and is met at tt and
-  ff_hot. Four attempts are recorded with the row. Resizing the replica's Y
-  load, which brought the gain within 0.3% of 2·Rg·Iref·x at every corner,
-  moved the miss from ff_hot to ss_cold.
+- Settling misses 40% at ff_hot (78.86% in the CI run on commit eabe2d1,
+  22.63% at tt and 22.19% at ss_cold), where VOUT ramps by about 1.7 mV
+  through each half after the servo change. Five attempts are recorded with
+  the row.
+- The supply current at tt is 0.535 mA, against the 0.5 mA aimed at.
+- The plate conveyor, the excitation source and the integrator are not
+  drawn yet.
 - A 100 us transient of the whole readout takes more than the 60 s of one
   core that the plan allows for CI, with three attempts recorded. CI still
   runs within 30 minutes on 8 cores.

@@ -273,6 +273,23 @@ scratch runs unless a project bench is named.
    on the schematics, and 22.17% at ss_cold with the extracted core (signoff
    sim of the settling bench, 2026-12-24).
 
+5.13 Operating points lost to the clock keepers
+   Along ngspice's gmin steps the clock phases flipped between rails through
+   the weak cross-coupled keepers of the clock buffer, and the steps could
+   not follow the jump. About one mismatch sample in four, the tt sample of
+   seed 6 among them, then fell back to a transient operating point, which
+   drops every .ic. The fixture now holds PH, PHB, PHD and PHDB at their
+   levels for CLK low while the operating point is found, and the hint on
+   the servo pair's sources was removed.
+
+5.14 Output ramp at ff_hot after the servo change
+   With the servo and excitation changed for the plate mean over mismatch,
+   the CI run on commit eabe2d1 read settling 78.86% at ff_hot. VOUT ramps
+   by about 1.7 mV through the whole half rather than settling after the
+   edge. The servo's triangle residue is sized to 44 nA at ff_hot against a
+   30 nA budget, which is the likely cause, not yet confirmed by a run. The
+   row stays open in signoff/pending.
+
 6. Output core layout
 ---------------------
 

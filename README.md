@@ -34,59 +34,79 @@ future work. doc/datasheet.rst is the datasheet.
 ## Results
 
 The tables below are spec/table.md of the CI run of 2026-12-24 (`bash .ci/run`
-with an empty HOME on a clean clone of commit "Bench start of Cint follows
-the settled levels with the resized replica load", which
-passed: signoff/ancvcx.toml ended SIGNOFF OPEN, with only the settling row
-failing and listed in signoff/pending, and signoff/outcore.toml SIGNOFF
-PASS). Every whole-readout figure comes from the extracted output core with
-the other blocks on schematics with estimated wire loads, at the three
-locked corners; signoff names such a run "on the schematic" because not
-every block is drawn. The block-bench rows of the Y loop (the five conveyors'
-cases and the clock buffer's replica), the servo and the integrator gain come
-from schematics, and the FVF row holds the extracted core's VCII4 and VRG
-buffers beside the integrator's FVF on its schematic. The three model rows
-come from the Verilog-A model with parameters from block runs at the same
-corner, compared in the model row with the whole readout at x = 0.5.
+with an empty HOME on a clean clone of commit "DC levels and the output
+waveform from the new circuits", eabe2d1). That run exited non-zero:
+signoff/ancvcx.toml ended SIGNOFF FAIL on two items. Settling read 78.86%
+at ff_hot, and the settled plate mean at the end of power-up (a few mV) was
+refused as not printed in mV. The startup bench now declares that figure as
+printed, and settling stands in signoff/pending, so the same figures end
+SIGNOFF OPEN; no clean-clone run was made after those two changes.
+signoff/outcore.toml ended SIGNOFF PASS. Every whole-readout figure comes
+from the extracted output core with the other blocks on schematics with
+estimated wire loads, at the three locked corners; signoff names such a run
+"on the schematic" because not every block is drawn. The block-bench rows of
+the Y loop (20 cases of each conveyor cell and the clock buffer's replica),
+the servo and the integrator gain come from schematics, and the FVF row
+holds the extracted core's VCII4 and VRG buffers beside the integrator's FVF
+on its schematic. The model rows come from the Verilog-A model with
+parameters from block runs at the same corner, compared in the model row
+with the whole readout at x = 0.5. The plate row over mismatch is the
+project's own, from the offset bench's 30 samples at tt and ss_cold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 108.26 | mV | tt | 108.26 | 108.26 | met on the schematic |
-| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 117.51 | mV | ss_cold | 100.1 | 117.51 | met on the schematic |
-| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | -0.24565 | % | ff_hot | -0.24565 | -0.079078 | met on the schematic |
-| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0527 | %FS | ff_hot | 0.017 | 0.0527 | met on the schematic |
-| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.5265 | mV | ff_hot | 5.5265 | 6.515 | met on the schematic |
-| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 | -0.6197 | %FS | ss_cold, 3sigma of 30 samples | -0.6197 | 0.56451 | met on the schematic |
-| Output settling to 1% after each edge, share of the half period | at most 40 | 42.21 | % | ss_cold | 34.94 | 42.21 | missed on the schematic |
-| Phase margin of the regulated Y loop, worst instance and load | at least 50 | 59.69 | deg | ff_hot | 59.69 | 82.981 | met on the schematic |
-| Phase margin of the FVF buffer, worst instance and load | at least 50 | 76.627 | deg | ff_hot | 76.627 | 83.533 | met on the schematic |
-| Phase margin of the common-plate servo loop | at least 45 | 52.104 | deg | ss_cold | 52.104 | 55.726 | met on the schematic |
-| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 55 | us | ss_cold | 35 | 55 | met on the schematic |
+| Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 108.18 | mV | tt | 108.18 | 108.18 | met on the schematic |
+| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 117.56 | mV | ss_cold | 99.611 | 117.56 | met on the schematic |
+| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | -0.11089 | % | ss_cold | -0.11089 | 0.037661 | met on the schematic |
+| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0541 | %FS | ff_hot | 0.0229 | 0.0541 | met on the schematic |
+| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.4885 | mV | ff_hot | 5.4885 | 6.516 | met on the schematic |
+| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 | -0.5118 | %FS | ss_cold, 3sigma of 30 samples | -0.5118 | 0.49396 | met on the schematic |
+| Output settling to 1% after each edge, share of the half period | at most 40 | 78.86 | % | ff_hot | 22.19 | 78.86 | missed on the schematic |
+| Phase margin of the regulated Y loop, worst instance and load | at least 50 | 58.886 | deg | ff_hot | 58.886 | 82.069 | met on the schematic |
+| Phase margin of the FVF buffer, worst instance and load | at least 50 | 63.504 | deg | ff_hot | 63.504 | 73.909 | met on the schematic |
+| Phase margin of the common-plate servo loop | at least 45 | 56.957 | deg | ss_cold | 56.957 | 72.924 | met on the schematic |
+| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 50 | us | ss_cold | 30 | 50 | met on the schematic |
 | Recovery to 1% after a 5 pF step of Cp, both directions | at most 100 | 25 | us | ss_cold | 20 | 25 | met on the schematic |
 | Overshoot of the amplitude after a 5 pF step of Cp | at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.598 | mA | tt | 0.598 | 0.598 | met on the schematic |
-| Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 | 0.128 | % | ss_cold | 0.1007 | 0.128 | met on the schematic |
-| Model linearity error, x from -0.9 to 0.9 | at most 0.5 | 0.0089 | %FS | ss_cold | 0.0036 | 0.0089 | met on the schematic (stretch) |
-| Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 | -0.2637 | % | ff_hot | -0.2637 | -0.0241 | met on the schematic (stretch) |
-| Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA | at least 300 | 792.75 | V/V | ff_hot | 792.75 | 1711.5 | met on the schematic |
-| Plate mean from VMID at the end of power-up, Cp = 0 and 10 pF, worse case | at most 150 | 76.124 | mV | ss_cold | 4.444 | 76.124 | met on the schematic |
+| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.5349 | mA | tt | 0.5349 | 0.5349 | met on the schematic |
+| Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 | 0.5831 | % | ff_hot | 0.0858 | 0.5831 | met on the schematic |
+| Model linearity error, x from -0.9 to 0.9 | at most 0.5 | 0.0317 | %FS | tt | 0.0108 | 0.0317 | met on the schematic (stretch) |
+| Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 | -0.2401 | % | ff_hot | -0.2401 | -0.0483 | met on the schematic (stretch) |
+| Plate mean from VMID at x = 0, Cp = 10 pF, mean +-3 sigma over mismatch | at least -150, at most 150 | 51.342 | mV | ss_cold, 3sigma of 30 samples | -44.558 | 51.342 | met on the schematic |
+| Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA | at least 300 | 796.63 | V/V | ff_hot | 796.63 | 1722.8 | met on the schematic |
+| Plate mean from VMID at the end of power-up, Cp = 0 and 10 pF, worse case | at most 150 |  | mV |  |  |  | not measured |
+
+The last row was not measured in that run for the reason above. In the
+startup runs of the schematic readout (signoff sim, 2026-12-24, before the
+servo change) it read 41.4 mV at tt, 79.9 mV at ss_cold and 5.6 mV at ff_hot,
+and in the 300 us runs of doc/long_runs.rst (make long, after the servo
+change) the plate mean stays within 3.0 mV of VMID.
 
 The drawn core, judged alone in signoff/outcore.toml on its extracted netlist,
 has zero DRC errors, matches its schematic in LVS, and gives this row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output-core amplitude for the plate currents of x = 0.9, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 118.23 | mV | ss_cold | 100.46 | 118.23 | met |
+| Output-core amplitude for the plate currents of x = 0.9, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 118.23 | mV | ss_cold | 100.48 | 118.23 | met |
 
-Both planted circuit faults were caught in that run (swapped_steering by
-amplitude_tt, swapped_bias_sinks by model_agreement), and the planted layout
-fault by LVS. The run took 1322 s of wall time on 8 cores. A 100 us transient
-of the whole readout from the bench start at tt, with the extracted core,
-takes 141 s of one core (measured with /usr/bin/time on 2026-12-24 on an
-otherwise idle machine); the aim is 60 s, and signoff/pending carries the
-miss with its attempts. doc/long_runs.rst records 300 us runs from the bench
-start at every corner, doc/crossings.rst each block's shortest bench at the
-crossing corners, doc/sweep_linearity.rst and doc/sweep_cp.rst the long
-sweeps on the model, and doc/failures.rst the failures met on the way.
+All three planted faults were caught in that run (swapped_steering by
+amplitude_tt, swapped_bias_sinks by model_agreement, the layout fault
+crossed_sink_unit by LVS). The spec group of signoff/ancvcx.toml took 2126 s
+with other simulations sharing the 8 cores, so the whole run took longer than
+the 30 minutes aimed at; its wall time was not printed, because the run
+stopped at the failure. A 100 us transient of the whole readout from the
+bench start at tt, with the extracted core, takes 147 s of one core
+(user time from /usr/bin/time on 2026-12-24, with three other simulations
+on the machine; 141 s before on an idle machine); the aim is 60 s, and
+signoff/pending carries the miss with its attempts. The supply current at
+tt is 0.535 mA against the 0.5 mA aimed at.
+
+doc/settling.rst records the settling parts at each corner, and
+doc/long_runs.rst the 300 us runs from the bench start at every corner after
+this change. doc/crossings.rst, doc/noise.rst, doc/sweep_linearity.rst and
+doc/sweep_cp.rst come from the circuits before the conveyor split, the new
+output buffer and the new servo, and were not run again. doc/failures.rst
+lists the failures met on the way.
 
 ## Using it
 
