@@ -40,9 +40,9 @@
 * phases flip between rails through the weak cross-coupled keepers of the
 * clock buffer, and the steps could not follow the jump. One sample in four
 * then fell back to a transient operating point, which drops every .ic.
-.ic v(xdut.ph)={ramp > 0 ? 0 : 0}
+.ic v(xdut.ph)=0
 .ic v(xdut.phb)={ramp > 0 ? 0 : vdd}
-.ic v(xdut.phd)={ramp > 0 ? 0 : 0}
+.ic v(xdut.phd)=0
 .ic v(xdut.phdb)={ramp > 0 ? 0 : vdd}
 
 * supply
