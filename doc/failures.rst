@@ -346,3 +346,60 @@ scratch runs unless a project bench is named.
    extracted resistor take unbounded trial values. At the solution node B and
    VRG sit 1.3 to 1.5 V above the substrate, far below vmax, so the warnings
    do not bear on node B, VRG or any figure.
+
+7. Simulation cost
+------------------
+
+7.1 Stall at the reference switching
+   With ngspice's default step control (reltol = 1e-3, trtol = 7), 10 us of
+   the speed bench stopped with 'timestep too small' at exc 18 to 25 ns after
+   the first clock edge at tt and ss_cold. The replica path flips PHD there,
+   and XREF reverses the reference current at node A. No source breakpoint
+   marks that moment, so the step had grown to 2 to 6 ns and one step spanned
+   the whole switching. Its Newton iteration failed, and after the failure
+   every device current read NaN (ngspice's show command). ngspice retries a
+   failed step from the last Newton iterate, and the compiled models are
+   evaluated there with no predictor, so no smaller step could converge
+   either. The stall went away when XREF was steered from PH, or when the
+   replica detector was driven from the clock. It stayed with gmin at 1e-12,
+   KLU, a pivot tolerance of 0.1, the trapezoidal method, ideal servo or
+   clkbuf resistors, ideal conveyor compensation and without the clock
+   keepers. Capacitors of 0.2 to 2 pF on the steering nodes of the excite cell
+   only moved the stall to a later edge, so none was kept.
+
+   trtol = 1 avoids the stall only because it keeps every step near PHD
+   short, at about 390 accepted points in each half period, most of them
+   within 50 ns of an edge. trtol = 7, ngspice's default, with reltol kept at
+   1e-4 (it also sets the Newton tolerance that the millivolt figures need),
+   ran 10 us at tt, ss_cold and ff_hot, the six long runs of 300 us (make
+   long's six cases), the startup bench at ss_cold and ff_hot and the cpstep
+   bench at tt and ss_cold, within every row and long-run bound. The
+   power-up run of the startup bench at tt with Cp = 0 then stopped with
+   'timestep too small' at exc at 3.84 us, during the supply ramp. trtol
+   therefore stays at 1 in all four configurations, and the cause remains
+   open.
+
+   The speed bench (100 us at tt, x = 0.5, Cp = 10 pF, extracted core) shows
+   where the time goes. Both runs are signoff sim runs of that bench with
+   ngspice's rusage, the first at 23:16 UTC on 2026-12-24 and the second at
+   00:29 UTC on 2026-12-25, while two to five other simulations shared the
+   machine. A repeat of the first run at 00:31 UTC, beside the second, gave
+   the same points and 251.1 s of analysis.
+
+   ============================  ===============  ===============
+   Figure                        trtol = 1        trtol = 7
+   ============================  ===============  ===============
+   Accepted time points          15707            8410
+   Rejected time points          5887             3033
+   Transient iterations          68451            39932
+   Operating-point iterations    2901             2901
+   Transient load time (s)       200.5            123.1
+   Operating point (s)           12.7             15.0
+   Total analysis (s)            254.1            162.9
+   Amplitude (mV)                60.056           60.081
+   ============================  ===============  ===============
+
+   The operating point runs 1000 direct Newton iterations (itl1) without
+   converging and then converges by dynamic gmin stepping. Node sets for the
+   bias rails, node A and the outputs changed nothing at tt and made the
+   dynamic gmin steps fail at ss_cold, so none was kept.

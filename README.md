@@ -95,10 +95,13 @@ crossed_sink_unit by LVS). The spec group of signoff/ancvcx.toml took 2126 s
 with other simulations sharing the 8 cores, so the whole run took longer than
 the 30 minutes aimed at; its wall time was not printed, because the run
 stopped at the failure. A 100 us transient of the whole readout from the
-bench start at tt, with the extracted core, takes 147 s of one core
-(user time from /usr/bin/time on 2026-12-24, with three other simulations
-on the machine; 141 s before on an idle machine); the aim is 60 s, and
-signoff/pending carries the miss with its attempts. The supply current at
+bench start at tt, with the extracted core, is the speed bench
+(`signoff sim signoff/ancvcx.toml speed --corner tt`, which prints ngspice's
+rusage; no row uses it, so CI does not run it). On 2026-12-24 it took 259 s
+of one core (user time from /usr/bin/time, with one or two other
+simulations on the machine; 147 s and 141 s in earlier measurements), of
+which 200 s load the devices at 15,707 accepted time points. The aim is
+60 s, and signoff/pending carries the miss with its attempts. The supply current at
 tt is 0.535 mA against the 0.5 mA aimed at.
 
 doc/settling.rst records the settling parts at each corner, and
