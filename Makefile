@@ -92,6 +92,32 @@ long-%: $(SIM_INPUTS)
 long-late-%: $(SIM_INPUTS)
 	signoff sim signoff/ancvcx.toml long --corner $* --at tclk=0.37n --out build/sim/long_late_$*
 
+# settling and its parts at three corners and three Cp, written into doc/
+.PHONY: settling
+
+SETTLING_CPS  := 0 10p 20p
+SETTLING_JOBS ?= 3
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+settling: $(SIM_INPUTS)
+	rm -rf build/servotap $(foreach corner,$(CORNERS),build/sim/settleparts_$(corner) build/sim/settling_$(corner))
+	mkdir -p build/servotap
+	tclsh tools/servotap.tcl build/servotap
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/ancvcx.toml settleparts --corner $$corner --at cp=$(subst $(space),$(comma),$(SETTLING_CPS)) \
+	        -j $(SETTLING_JOBS) --out build/sim/settleparts_$$corner || exit 1; \
+	    signoff sim signoff/ancvcx.toml settling --corner $$corner --at cp=$(subst $(space),$(comma),$(SETTLING_CPS)) \
+	        -j $(SETTLING_JOBS) --out build/sim/settling_$$corner || exit 1; \
+	done
+	tclsh tools/settletable.tcl \
+	    $(foreach corner,$(CORNERS),$(foreach cp,$(SETTLING_CPS),$(corner) $(subst p,,$(cp)) \
+	    build/sim/settleparts_$(corner)/spec/settleparts/$(corner)_cp_$(cp)/run.log \
+	    build/sim/settling_$(corner)/spec/settling/$(corner)_cp_$(cp)/run.log)) \
+	    > build/servotap/settling.rst; \
+	status=$$?; mv build/servotap/settling.rst doc/settling.rst; exit $$status
+
 # each block's shortest bench once at the crossing corners, written into doc/
 CROSSINGS        := ss_cold_typ ff_hot_3v0 ss_cold_rc_bcs ff_hot_rc_wcs
 CROSSING_BENCHES := yloop fvf intgain core servo supply amplitude

@@ -18,22 +18,30 @@
 .param tclk = 0
 
 * settled state of the loop, so that a run of 50 us is enough
-* The plate triangle spans 1.25 V for every Cp once I1 + I2 = 2Iref, so it
-* starts a high half at VMID - 0.625 V. A power-up run starts from zero.
+* The plate triangle spans 1.25 V for every Cp once I1 + I2 = 2Iref, and the
+* servo holds its mean about 16 mV above VMID at every corner, so it starts a
+* high half at VMID - 0.609 V. A power-up run starts from zero.
 * Cint follows its settled level in the dclevels bench at the three sign-off
 * corners (1.725, 2.226 and 2.768 V at Cp = 0 for 3.0, 3.3 and 3.6 V), which
 * the supply tells apart. At other supplies the start is interpolated.
 .param dv = {vdd - 3.3}
 .param ic_cint = {2.226 + 1.738*dv + 0.228*dv*dv - (0.0233 - 0.0032*dv)*cp/1p}
 .ic v(xdut.xint.cint)={ramp > 0 ? 0 : ic_cint}
-.ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.625}
+.ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.609}
 .ic v(xdut.vmid)={ramp > 0 ? 0 : vdd/2}
 
-* The servo's sense filters start at the plate mean.
-.ic v(xdut.xservo.ea)={ramp > 0 ? 0 : vdd/2}
-.ic v(xdut.xservo.ef)={ramp > 0 ? 0 : vdd/2}
-.ic v(xdut.xservo.ra)={ramp > 0 ? 0 : vdd/2}
-.ic v(xdut.xservo.rf)={ramp > 0 ? 0 : vdd/2}
+* servo nodes at the start of a high half
+* Levels read 195 us into runs from this start at the three sign-off corners,
+* Cp = 0. The followers sit 0.59, 0.79 and 1.01 V up, interpolated like
+* Cint, and the other nodes keep their offsets from them. Cp = 10 pF moves
+* none of them by more than 1 mV.
+.param ic_fr = {0.7884 + 0.6969*dv + 0.1522*dv*dv}
+.ic v(xdut.xservo.ea)={ramp > 0 ? 0 : vdd/2 - 0.0067 - 0.0039*dv}
+.ic v(xdut.xservo.fa)={ramp > 0 ? 0 : ic_fr - 0.0019}
+.ic v(xdut.xservo.eb)={ramp > 0 ? 0 : ic_fr + 0.0283 + 0.0104*dv}
+.ic v(xdut.xservo.ef)={ramp > 0 ? 0 : ic_fr + 0.0081 + 0.0079*dv}
+.ic v(xdut.xservo.fr)={ramp > 0 ? 0 : ic_fr}
+.ic v(xdut.xservo.rf)={ramp > 0 ? 0 : ic_fr - 0.0452}
 
 * clock phases at their levels for CLK low
 * Held only while the operating point is found. Along ngspice's gmin steps the

@@ -5,15 +5,19 @@
 * falling edge at 47.5 us. Each part is its value at 40% of the half less its
 * mean over the last 10% of the half, the final value of the settling bench.
 * Icorr is the drop across Rint over the resistance of a copy of Rint.
+* The servo's current is read through a 0 V tap at its plate pin, in a copy of
+* the top that tools/servotap.tcl writes into build/servotap (make settling).
+* It counts positive when the servo drives current into EXC, and each edge's
+* figure is its value at the end of the half less its value at 30% of it.
 
 .param x = 0.9 cp = 10p ramp = 0
-.include fixture.sp
+.include ../build/servotap/fixture.sp
 
 * copy of Rint
 VRCHK  rchk 0 1
 XRCHK  rchk 0 0 rppd w=1u l=112u
 
-.save v(vout) v(xdut.xout.b) v(xdut.icorr) v(xdut.xint.vo) i(vrchk)
+.save v(vout) v(xdut.xout.b) v(xdut.icorr) v(xdut.xint.vo) i(vrchk) i(v.xdut.vxservo)
 .tran 5n 50u 44u 10n
 
 * ------------------------------------------------------------------------------
@@ -45,6 +49,10 @@ XRCHK  rchk 0 0 rppd w=1u l=112u
 .meas tran b_rise_mv       param='1000*(b_40r - b_endr)'
 .meas tran icorr_rise_na   param='1e9*(ri_endr - ri_40r)*(-irchk)'
 
+.meas tran srv_30r   find i(v.xdut.vxservo) at=45.75u
+.meas tran srv_endr  find i(v.xdut.vxservo) at=47.49u
+.meas tran servo_rise_na   param='1e9*(srv_endr - srv_30r)'
+
 * ------------------------------------------------------------------------------
 * Falling edge
 * ------------------------------------------------------------------------------
@@ -62,5 +70,9 @@ XRCHK  rchk 0 0 rppd w=1u l=112u
 .meas tran vout_b_fall_mv  param='1000*(buf_40f - buf_endf)'
 .meas tran b_fall_mv       param='1000*(b_40f - b_endf)'
 .meas tran icorr_fall_na   param='1e9*(ri_endf - ri_40f)*(-irchk)'
+
+.meas tran srv_30f   find i(v.xdut.vxservo) at=48.25u
+.meas tran srv_endf  find i(v.xdut.vxservo) at=49.99u
+.meas tran servo_fall_na   param='1e9*(srv_endf - srv_30f)'
 
 .end

@@ -4,78 +4,101 @@
 
 .subckt servo AVDD AVSS EXC VMID NB NC PB PC
 
-* ------------------------------------------------------------------------------
-* Sense filter, two poles
-* ------------------------------------------------------------------------------
-
-* The caps return to VMID, so the filter starts at the plate mean at power-up.
-* The rhigh lines set the poles through their own distributed capacitance as
-* much as through the cmim. Shorter lines raise the ripple at ff_hot, longer
-* ones leave the plate mean ringing for over 60 us at ss_cold.
-XRF1  EXC  ea   AVSS  rhigh w=0.5u l=2500u
-XCF1  ea   VMID cap_cmim w=9u  l=9u
-XRF2  ea   ef   AVSS  rhigh w=0.5u l=850u
-XCF2  ef   VMID cap_cmim w=10u l=10u
-
-* reference side, a copy of the filter
-* Leakage from the filter nodes drops the same voltage on both sides, so the
-* 9 MOhm in the sense path leave no offset on the plate mean.
-XRR1  VMID ra   AVSS  rhigh w=0.5u l=2500u
-XCR1  ra   VMID cap_cmim w=9u  l=9u
-XRR2  ra   rf   AVSS  rhigh w=0.5u l=850u
-XCR2  rf   VMID cap_cmim w=10u l=10u
-
-* triangle feedforward
-* XRF1 draws a triangle current from EXC, and the share of the plate triangle
-* that XCT puts on rf returns part of it through the pair. The draw follows
-* rhigh and the return follows the pair, so XCT is sized for the least
-* residue over the corners (-16 nA at ss_cold to 44 nA at ff_hot between the
-* end of each half and its mean).
-XCT   EXC  rf   cap_cmim w=1.2u l=1.2u
+.param r1l = 13750u  c1w = 3u
+.param r2l = 1600u   c2w = 25u
+.param r3l = 7900u   c3w = 23.5u
+.param rrl = 3437.5u crw = 27.46u ctw = 11.49u
+.param rsl = 1900u
 
 * ------------------------------------------------------------------------------
-* Transconductor, degenerated NMOS pair
+* First section
 * ------------------------------------------------------------------------------
 
-* 1 uA tails and 0.57 MOhm of rppd between the sources give 2.2 to 2.6 uS
-* and +-2 uA out. rhigh here made the servo three times weaker in the cold
-* than in the heat.
-* Each tail's mismatch reaches the output whole, so the tails are long.
-XMTA  ta   NB   AVSS  AVSS sg13_hv_nmos w=8u   l=20u
-XMTB  tb   NB   AVSS  AVSS sg13_hv_nmos w=8u   l=20u
-XMIA  da   ef   ta    AVSS sg13_hv_nmos w=8u   l=4u
-XMIB  db   rf   tb    AVSS sg13_hv_nmos w=8u   l=4u
-XRD   ta   tb   AVSS  rppd w=0.5u l=1100u
+* The only part that takes the plate's whole swing. The line's own 0.65 pF at
+* each end sets the pole (35 kHz at tt, 38 kHz at ff_hot) more than XCF1.
+* Its triangle draw of about 110 nA within a half is cancelled by XCT below.
+XRF1  EXC  ea   AVSS  rppd w=0.5u l={r1l}
+XCF1  ea   AVSS cap_cmim w={c1w} l={c1w}
 
-* wide-swing PMOS loads
-* Every mirror of the output sees the same drain voltage as its diode,
-* because plain diodes left 10 to 26 mV of systematic offset.
-XMDA  dai  da   AVDD  AVDD sg13_hv_pmos w=6u   l=15u
-XMDAC da   PC   dai   AVDD sg13_hv_pmos w=2u   l=1u
-XMDB  dbi  db   AVDD  AVDD sg13_hv_pmos w=6u   l=15u
-XMDBC db   PC   dbi   AVDD sg13_hv_pmos w=2u   l=1u
+* ------------------------------------------------------------------------------
+* Followers
+* ------------------------------------------------------------------------------
+
+* matched pair, 1 uA each
+* They keep the later sections from loading the first, which a passive
+* three-section ladder cannot do within 45 degrees at ss_cold.
+XMFA  fa   ea   AVDD  AVSS sg13_hv_nmos w=10u l=4u
+XMTFA fa   NB   AVSS  AVSS sg13_hv_nmos w=4u  l=10u
+XMFR  fr   VMID AVDD  AVSS sg13_hv_nmos w=10u l=4u
+XMTFR fr   NB   AVSS  AVSS sg13_hv_nmos w=4u  l=10u
+
+* ------------------------------------------------------------------------------
+* Second and third sections
+* ------------------------------------------------------------------------------
+
+* XRF3 is five times XRF2 and XCF3 a little smaller than XCF2, so the third
+* section loads the second only lightly.
+XRF2  fa   eb   AVSS  rppd w=0.5u l={r2l}
+XCF2  eb   AVSS cap_cmim w={c2w} l={c2w}
+XRF3  eb   ef   AVSS  rppd w=0.5u l={r3l}
+XCF3  ef   AVSS cap_cmim w={c3w} l={c3w}
+
+* ------------------------------------------------------------------------------
+* Reference side and triangle feedforward
+* ------------------------------------------------------------------------------
+
+* XCT puts a share of the plate triangle on rf through a high pass with the
+* first section's time constant, so the pair returns what XRF1 draws within
+* each half. Its share, 7.5% of the plate's swing, is set against the pair's
+* transconductance, whose degeneration is rppd like XRF1.
+* XRR1 is a quarter of XRF1 with about four times its capacitance, nearly all
+* cmim. The share on rf is then a ratio of cmim alone and does not move with
+* the capacitor corner against the line's own capacitance.
+XRR1  fr   rf   AVSS  rppd w=0.5u l={rrl}
+XCR1  rf   AVSS cap_cmim w={crw} l={crw}
+XCR2  rf   AVSS cap_cmim w={crw} l={crw}
+XCT   EXC  rf   cap_cmim w={ctw} l={ctw}
+
+* ------------------------------------------------------------------------------
+* Transconductor, degenerated PMOS pair
+* ------------------------------------------------------------------------------
+
+* 1 uA tails and 1 MOhm of rppd between the sources give 1.28 to 1.41 uS
+* from ss_cold to ff_hot, above the 1.15 uS that the plate mean over
+* mismatch needs. Gates near 0.6 V at ss_cold leave the tails 1.4 V.
+XMTA  ta   PB   AVDD  AVDD sg13_hv_pmos w=8u   l=10u
+XMTB  tb   PB   AVDD  AVDD sg13_hv_pmos w=8u   l=10u
+XMIA  da   ef   ta    ta   sg13_hv_pmos w=8u   l=4u
+XMIB  db   rf   tb    tb   sg13_hv_pmos w=8u   l=4u
+XRD   ta   tb   AVSS  rppd w=0.5u l={rsl}
+
+* wide-swing NMOS loads
+XMDA  dai  da   AVSS  AVSS sg13_hv_nmos w=6u   l=15u
+XMDAC da   NC   dai   AVSS sg13_hv_nmos w=2u   l=2u
+XMDB  dbi  db   AVSS  AVSS sg13_hv_nmos w=6u   l=15u
+XMDBC db   NC   dbi   AVSS sg13_hv_nmos w=2u   l=2u
 
 * ------------------------------------------------------------------------------
 * Output into EXC
 * ------------------------------------------------------------------------------
 
-* source, copy of the reference side
-XMPO  pi   db   AVDD  AVDD sg13_hv_pmos w=6u   l=15u
-XMPOC EXC  PC   pi    AVDD sg13_hv_pmos w=2u   l=1u
-
-* sink, copy of the sense side turned by a wide-swing NMOS mirror
-XMPN  pn   da   AVDD  AVDD sg13_hv_pmos w=6u   l=15u
-XMPNC nd   PC   pn    AVDD sg13_hv_pmos w=2u   l=1u
-XMND  ndi  nd   AVSS  AVSS sg13_hv_nmos w=6u   l=15u
-XMNDC nd   NC   ndi   AVSS sg13_hv_nmos w=2u   l=2u
-XMNO  ni   nd   AVSS  AVSS sg13_hv_nmos w=6u   l=15u
+* sink, copy of the reference side
+XMNO  ni   db   AVSS  AVSS sg13_hv_nmos w=6u   l=15u
 XMNOC EXC  NC   ni    AVSS sg13_hv_nmos w=2u   l=2u
+
+* source, copy of the sense side turned by a wide-swing PMOS mirror
+XMNP  np   da   AVSS  AVSS sg13_hv_nmos w=6u   l=15u
+XMNPC pd   NC   np    AVSS sg13_hv_nmos w=2u   l=2u
+XMPD  pdi  pd   AVDD  AVDD sg13_hv_pmos w=6u   l=15u
+XMPDC pd   PC   pdi   AVDD sg13_hv_pmos w=2u   l=1u
+XMPO  pi   pd   AVDD  AVDD sg13_hv_pmos w=6u   l=15u
+XMPOC EXC  PC   pi    AVDD sg13_hv_pmos w=2u   l=1u
 
 * wire loads
 Cw_ef ef   AVSS 5f
 Cw_rf rf   AVSS 5f
 Cw_ta ta   AVSS 3f
 Cw_tb tb   AVSS 3f
-Cw_nd nd   AVSS 2f
+Cw_pd pd   AVSS 2f
 
 .ends servo

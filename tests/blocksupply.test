@@ -112,7 +112,7 @@ test blocksupply-netlist-1 {the command writes both files for the real top} -set
         [regexp -all -line {^\.ic } $fixture] [regexp -all -line {^\.ic } [slurp [file join $root benches fixture.sp]]]
 } -cleanup {
     removeDirectory blocksupply-netlist
-} -result {0 {} 9 1 11 11}
+} -result {0 {} 9 1 13 13}
 
 test blocksupply-netlist-2 {a missing folder fails with exit 1} -body {
     helpers::run $tool netlist [file join [temporaryDirectory] no-such-folder]

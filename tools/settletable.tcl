@@ -109,7 +109,7 @@ proc settletable::document {runs} {
         "half to its end: 11, 16 and 21 nA at Cp = 0, 10 and 20 pF. The"
         "settleparts bench reads that change through a 0 V tap in series with"
         "the servo's EXC pin, in a copy of the top written for the bench"
-        "(tools/tap.tcl). The table below gives it for each edge."
+        "(tools/servotap.tcl). The table below gives it for each edge."
         ""
     }
     lappend lines $servo "" {*}{
