@@ -93,9 +93,10 @@ long-late-%: $(SIM_INPUTS)
 	signoff sim signoff/ancvcx.toml long --corner $* --at tclk=0.37n --out build/sim/long_late_$*
 
 # settling and its parts at three corners and three Cp, written into doc/
+# signoff names the run folders from the values as it prints them (cp_0.0).
 .PHONY: settling
 
-SETTLING_CPS  := 0 10p 20p
+SETTLING_CPS  := 0.0 10p 20p
 SETTLING_JOBS ?= 3
 empty :=
 space := $(empty) $(empty)
