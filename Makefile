@@ -93,7 +93,8 @@ long-late-%: $(SIM_INPUTS)
 	signoff sim signoff/ancvcx.toml long --corner $* --at tclk=0.37n --out build/sim/long_late_$*
 
 # settling and its parts at three corners and three Cp, written into doc/
-# signoff names the run folders from the values as it prints them (cp_0.0).
+# signoff names the run folders from the values as it prints them (cp_0.0),
+# and the settling script writes its figures into post.log.
 .PHONY: settling
 
 SETTLING_CPS  := 0.0 10p 20p
@@ -115,7 +116,7 @@ settling: $(SIM_INPUTS)
 	tclsh tools/settletable.tcl \
 	    $(foreach corner,$(CORNERS),$(foreach cp,$(SETTLING_CPS),$(corner) $(subst p,,$(cp)) \
 	    build/sim/settleparts_$(corner)/spec/settleparts/$(corner)_cp_$(cp)/run.log \
-	    build/sim/settling_$(corner)/spec/settling/$(corner)_cp_$(cp)/run.log)) \
+	    build/sim/settling_$(corner)/spec/settling/$(corner)_cp_$(cp)/post.log)) \
 	    > build/servotap/settling.rst; \
 	status=$$?; mv build/servotap/settling.rst doc/settling.rst; exit $$status
 

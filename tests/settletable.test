@@ -61,4 +61,9 @@ test settletable-10 {a clean run writes the record and exits 0} -body {
     helpers::run $tool tt 10 $parts $settled
 } -match glob -result {0 {*Every run keeps the servo current within its budget*}}
 
+test settletable-11 {figures padded as .meas prints them are read} -body {
+    lassign [settletable::tables [list tt 10 [file join $cases settleparts_meas.txt] $settled]] servo
+    regexp {tt +10 +16 +\+0.4 +-1.6} $servo
+} -result 1
+
 cleanupTests
