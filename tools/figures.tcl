@@ -33,12 +33,12 @@ proc figures::netlists {tool path} {
     return [list $extracted $schematic]
 }
 
-# Every "name = number" line of an ngspice log, as a dict, with the padding
-# that .meas puts round the sign. The tool name prefixes each error.
+# Every "name = number" line of an ngspice log, as a dict. The tool name
+# prefixes each error.
 proc figures::read {tool path} {
     set text [text $tool $path]
     set result {}
-    foreach {line name value} [regexp -all -inline -line {^([A-Za-z_]\w*) += +(\S+)\s*$} $text] {
+    foreach {line name value} [regexp -all -inline -line {^([A-Za-z_]\w*) = (\S+)\s*$} $text] {
         dict set result $name $value
     }
     return $result
