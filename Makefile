@@ -207,16 +207,20 @@ sweep-linearity sweep-cp: sweep-%: $(SIM_INPUTS)
 	    || status=1; \
 	exit $$status
 
-# 10 to 5 pF step of Cp on the ss_cold mismatch sample farthest from VMID
+# 10 to 5 pF step of Cp on the ss_cold mismatch sample farthest from VMID.
+# OFFSET_RUNS may name the offset sample folders of an earlier run, such as
+# those that signoff run leaves, in place of 30 new samples.
 .PHONY: cpstep-worst
 
-WORST := build/sim/cpstep_worst
+WORST       := build/sim/cpstep_worst
+OFFSET_RUNS ?= build/sim/offset_ss_cold/spec/offset
 
 cpstep-worst: $(SIM_INPUTS)
-	rm -rf build/sim/offset_ss_cold build/sim/cpstep_ss_cold $(WORST)
-	signoff sim signoff/ancvcx.toml offset --corner ss_cold --samples 30 -j 6 --out build/sim/offset_ss_cold
+	rm -rf build/sim/cpstep_ss_cold $(WORST)
+	test -d $(OFFSET_RUNS) || signoff sim signoff/ancvcx.toml offset --corner ss_cold \
+	    --samples 30 -j 6 --out build/sim/offset_ss_cold
 	signoff sim signoff/ancvcx.toml cpstep --corner ss_cold --out build/sim/cpstep_ss_cold
-	tclsh tools/reseed.tcl build/sim/offset_ss_cold/spec/offset ss_cold plate_mean_mv \
+	tclsh tools/reseed.tcl $(OFFSET_RUNS) ss_cold plate_mean_mv \
 	    build/sim/cpstep_ss_cold/spec/cpstep/ss_cold $(WORST) > $(WORST).txt
 	cd $(WORST) && SPICE_USERINIT_DIR=$(CURDIR)/build/sim/cpstep_ss_cold/spice ngspice -b run.sp > run.log 2>&1
 	cd $(WORST) && SIGNOFF_DIR=. tclsh $(CURDIR)/tools/cpstep.tcl >> $(CURDIR)/$(WORST).txt

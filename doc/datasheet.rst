@@ -225,7 +225,7 @@ ry, so they split as Ik = Iexc·Ck/(C1 + C2 + Cp + 2 pF) through the fixture's
 own capacitors. Node A takes s·kref·Iin - beta_a·(I1 + I2), where s is the
 clock polarity, and the integrator gives
 tau_int·dIcorr/dt = s·Ia - Icorr/a0 with Icorr held between 0 and icorr_max.
-The excitation is s·(kfix·Iin + Icorr), and a proportional servo of 1 uS
+The excitation is s·(kfix·Iin + Icorr), and a proportional servo of 1.36 uS
 holds the plate mean at AVDD/2. Node B takes
 beta_b·beta_a·(I1 - beta_a·I2) into Rg with the two X outputs (rx) across
 it, and VOUT follows node B with gain alpha through rz. The clock polarity is

@@ -282,13 +282,55 @@ scratch runs unless a project bench is named.
    levels for CLK low while the operating point is found, and the hint on
    the servo pair's sources was removed.
 
-5.14 Output ramp at ff_hot after the servo change
+5.14 Output ramp at ff_hot from the servo's ripple
    With the servo and excitation changed for the plate mean over mismatch,
-   the CI run on commit eabe2d1 read settling 78.86% at ff_hot. VOUT ramps
-   by about 1.7 mV through the whole half rather than settling after the
-   edge. The servo's triangle residue is sized to 44 nA at ff_hot against a
-   30 nA budget, which is the likely cause, not yet confirmed by a run. The
-   row stays open in signoff/pending.
+   the CI run on commit eabe2d1 read settling 78.86% at ff_hot, with VOUT
+   ramping by about 1.7 mV through the whole half. The servo's current into
+   EXC changed by 303 nA from 30% of the half to its end at ff_hot (92 nA
+   at tt), because its sense node swung 150 mV within a half into a pair of
+   2.2 to 2.6 uS, and the earlier servo put in its place settled again. The
+   servo was redrawn: an rppd first section, matched followers on the sense
+   and reference sides, two more sections, a feedforward capacitor onto a
+   reference section of the first section's time constant, and an rppd
+   degenerated pair of 1.28 to 1.41 uS. Its current now changes by at most
+   1.9 nA at every corner and Cp, and settling reads 22 to 23% at Cp = 10 pF
+   (make settling, doc/settling.rst).
+
+5.15 Servo ripple bench driven through VMID
+   The first servo-alone bench drove the triangle in series from VMID, so
+   the servo's own current of about 0.4 uA ran through the VMID divider and
+   moved the reference side. Its figures (-34, -59 and -8 nA) described the
+   bench, not the servo. The triangle's low end is now held by a unity
+   buffer of VMID in benches/servoripple.sp.
+
+5.16 Feedforward too large
+   XCT of 13.5 um a side returned about 37 nA more than the first section
+   draws, at every corner alike. It is 11.49 um, with the reference section's
+   capacitance raised to keep its time constant equal to the first
+   section's. The share on rf is then a ratio of cap_cmim alone and holds
+   over the capacitor corner.
+
+5.17 Plate mean started off its settled level
+   The fixture began the high half at VMID - 0.625 V, but the new servo
+   holds the plate mean about 16 mV higher, so the mean crept by about 35 mV
+   over a 60 us run. The start is VMID - 0.609 V, and the six servo nodes
+   start at the levels read 195 us into runs at each corner. The 300 us runs
+   still show the plate mean moving by 3 to 4 mV between 50 and 300 us
+   (doc/long_runs.rst); the cause was not found.
+
+5.18 Plate mean over mismatch read before it settles
+   Each offset sample starts from the nominal bench start, and its plate
+   mean then moves to its own level with the servo loop, overshooting near
+   60 us at ss_cold before it settles by about 150 us. The offset bench
+   reads it over 55 to 60 us. Two samples of the servo's ss_cold run were
+   run again for 200 us (ngspice on the run decks of signoff sim, seeds 3
+   and 5, 2026-12-25): seed 5 read 78.5 mV at 55 to 60 us and settled at
+   73.0 mV, seed 3 read 57.1 mV and settled at 53.0 mV. The bench's figure
+   is therefore 7 to 8% above the settled plate mean, on the safe side of
+   the row. A three-period extrapolation to one exponential was tried and
+   dropped, because the overshoot makes it read 78.8 mV for seed 5. A bench
+   of 150 us would double the cost of the 60 offset samples, so the read
+   stays, and signoff/pending carries it.
 
 6. Output core layout
 ---------------------
@@ -403,3 +445,11 @@ scratch runs unless a project bench is named.
    converging and then converges by dynamic gmin stepping. Node sets for the
    bias rails, node A and the outputs changed nothing at tt and made the
    dynamic gmin steps fail at ss_cold, so none was kept.
+
+   Flat corners in the clock source 10, 20, 30 and 40 ns after each edge,
+   so that no step could span the PHD switching, were tried with trtol = 7
+   (signoff sim of the speed and startup benches at tt, 2026-12-25). The
+   speed bench took 174.6 s of analysis with 8838 accepted and 2783 rejected
+   points, no better than trtol = 7 alone, and the power-up run of startup
+   at tt stalled at 4.77 us during the supply ramp, away from any clock
+   edge. Neither change was kept.

@@ -55,8 +55,9 @@ module ancvcx(AVDD, AVSS, IREF, CLK, EXC, CIN1, CIN2, VOUT);
     parameter real vout0     = 2.1;                     // VOUT with no signal (V)
 
     // plate servo, from the design values of its filter and pair
-    parameter real gservo    = 1e-6    from (0:inf);
-    parameter real tservo    = 3e-6    from (0:inf);
+    // tservo sums the three sections' time constants at tt, estimated
+    parameter real gservo    = 1.36e-6 from (0:inf);
+    parameter real tservo    = 9e-6    from (0:inf);
     parameter real iservo    = 2e-6    from (0:inf);
 
     // clock polarity, tanh over this voltage around AVDD/2
