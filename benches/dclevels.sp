@@ -14,15 +14,16 @@ XRCHK  rchk 0 0 rppd w=1u l=112u
 
 .control
 save v(vout) v(xdut.a) v(xdut.xout.b) v(xdut.xout.vrg) v(xdut.xint.cint) v(xdut.xint.vo) v(xdut.icorr) v(exc) i(vrchk)
-op
-let rint = -1/i(vrchk)
-let rint_kohm = rint/1000
-echo "rint_kohm = $&rint_kohm"
-
 * Cp = 0 pF
+* The copy of Rint is read in this run, because an operating point of its
+* own failed at ss_cold with the redrawn servo.
 alterparam cp = 0p
 reset
 tran 20n 40u 0 200n
+meas tran irchk find i(vrchk) at=40u
+let rint = -1/irchk
+let rint_kohm = rint/1000
+echo "rint_kohm = $&rint_kohm"
 meas tran a_cp0 avg v(xdut.a) from=35u to=40u
 meas tran b_cp0 avg v(xdut.xout.b) from=35u to=40u
 meas tran vrg_cp0 avg v(xdut.xout.vrg) from=35u to=40u
@@ -31,7 +32,7 @@ meas tran cint_cp0 avg v(xdut.xint.cint) from=35u to=40u
 meas tran fvf_cp0 avg v(xdut.xint.vo) from=35u to=40u
 meas tran mirror_cp0 avg v(xdut.icorr) from=35u to=40u
 meas tran exc_cp0 avg v(exc) from=35u to=40u
-let icorr_ua_cp0 = 1e6*(mirror_cp0 - fvf_cp0)/op1.rint
+let icorr_ua_cp0 = 1e6*(mirror_cp0 - fvf_cp0)/rint
 echo "a_cp0_v = $&a_cp0"
 echo "b_cp0_v = $&b_cp0"
 echo "vrg_cp0_v = $&vrg_cp0"
@@ -54,7 +55,7 @@ meas tran cint_cp10 avg v(xdut.xint.cint) from=35u to=40u
 meas tran fvf_cp10 avg v(xdut.xint.vo) from=35u to=40u
 meas tran mirror_cp10 avg v(xdut.icorr) from=35u to=40u
 meas tran exc_cp10 avg v(exc) from=35u to=40u
-let icorr_ua_cp10 = 1e6*(mirror_cp10 - fvf_cp10)/op1.rint
+let icorr_ua_cp10 = 1e6*(mirror_cp10 - fvf_cp10)/tran1.rint
 echo "a_cp10_v = $&a_cp10"
 echo "b_cp10_v = $&b_cp10"
 echo "vrg_cp10_v = $&vrg_cp10"
@@ -77,7 +78,7 @@ meas tran cint_cp24 avg v(xdut.xint.cint) from=35u to=40u
 meas tran fvf_cp24 avg v(xdut.xint.vo) from=35u to=40u
 meas tran mirror_cp24 avg v(xdut.icorr) from=35u to=40u
 meas tran exc_cp24 avg v(exc) from=35u to=40u
-let icorr_ua_cp24 = 1e6*(mirror_cp24 - fvf_cp24)/op1.rint
+let icorr_ua_cp24 = 1e6*(mirror_cp24 - fvf_cp24)/tran1.rint
 echo "a_cp24_v = $&a_cp24"
 echo "b_cp24_v = $&b_cp24"
 echo "vrg_cp24_v = $&vrg_cp24"

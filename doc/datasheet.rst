@@ -180,17 +180,17 @@ Block         Instances   Current (uA)  Share (%)
 ============  ==========  ============  =========
 bias          XBIAS       21.1          3.9
 clkbuf        XCLK        25.2          4.7
-excite        XEXC, XREF  90.5          16.9
-conveyor      XV1, XV2    130.7         24.4
-integrator    XINT        68.9          12.9
-servo         XSERVO      4.7           0.9
-outcore       XOUT        193.8         36.2
-Total (AVDD)              534.9         100.0
+excite        XEXC, XREF  92.1          17.1
+conveyor      XV1, XV2    130.7         24.3
+integrator    XINT        68.9          12.8
+servo         XSERVO      6.3           1.2
+outcore       XOUT        193.8         36.0
+Total (AVDD)              538.1         100.0
 ============  ==========  ============  =========
 
 The current into IREF and the clock drive come from outside the IP and are
 not included. The output core's share holds its three conveyors. The total
-is 35 uA over the 0.5 mA aimed at, mostly the excitation's full-scale copies
+is 38 uA over the 0.5 mA aimed at, mostly the excitation's full-scale copies
 (section 9).
 
 7. Output noise

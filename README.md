@@ -137,6 +137,8 @@ on the items listed in signoff/pending.
 | `make curves` | simulates VOUT at x = 0.9 and -0.9 at tt into doc/waveform.png |
 | `make supply-blocks` | writes the supply current of each block at tt into doc/supply_blocks.rst |
 | `make noise` | writes the output noise estimate from .noise into doc/noise.rst |
+| `make settling` | runs the settleparts and settling benches at three corners and Cp = 0, 10 and 20 pF into doc/settling.rst |
+| `make cpstep-worst` | runs the 10 to 5 pF step of Cp on the ss_cold mismatch sample whose plate mean lies farthest from VMID |
 | `make lock` | copies the locked limits from ../shared/lock |
 
 .ci/run installs the Debian packages it uses, checks the machine's tools and
