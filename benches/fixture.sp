@@ -22,10 +22,10 @@
 * servo holds its mean about 16 mV above VMID at every corner, so it starts a
 * high half at VMID - 0.609 V. A power-up run starts from zero.
 * Cint follows its settled level in the dclevels bench at the three sign-off
-* corners (1.725, 2.226 and 2.768 V at Cp = 0 for 3.0, 3.3 and 3.6 V), which
+* corners (1.703, 2.205 and 2.748 V at Cp = 0 for 3.0, 3.3 and 3.6 V), which
 * the supply tells apart. At other supplies the start is interpolated.
 .param dv = {vdd - 3.3}
-.param ic_cint = {2.226 + 1.738*dv + 0.228*dv*dv - (0.0233 - 0.0032*dv)*cp/1p}
+.param ic_cint = {2.205 + 1.742*dv + 0.228*dv*dv - (0.0233 - 0.0032*dv)*cp/1p}
 .ic v(xdut.xint.cint)={ramp > 0 ? 0 : ic_cint}
 .ic v(exc)={ramp > 0 ? 0 : vdd/2 - 0.609}
 .ic v(xdut.vmid)={ramp > 0 ? 0 : vdd/2}

@@ -79,7 +79,7 @@ Temperature            -40 to 125 C
 IREF                   10 uA from a source of 10 MOhm
 CLK                    200 kHz, 50% duty, 5 ns edges through 200 Ohm
 Sensor                 Cbl = 10 pF, x from -0.95 to 0.95
-Stray Cp on EXC        0 to 20 pF (within 3% up to 27.3 pF, section 5)
+Stray Cp on EXC        0 to 20 pF (within 3% up to 27.0 pF, section 5)
 Pads                   2 pF on each of EXC, CIN1 and CIN2
 VOUT load              5 pF
 =====================  =================================================
@@ -154,7 +154,7 @@ in sweep_linearity.rst), is shown below.
 
 The amplitude at x = 0.9 against Cp, from the same model
 (``make sweep-cp``, record in sweep_cp.rst), is shown below. The amplitude
-holds within 3% of its value at Cp = 0 up to 27.3 pF (ss_cold) to 28.8 pF
+holds within 3% of its value at Cp = 0 up to 27.0 pF (ss_cold) to 28.6 pF
 (ff_hot), where the correction
 current reaches its clamp near 16 uA.
 
@@ -207,8 +207,8 @@ down by the clock and the charge of the clock edges are not in it.
 =====================================================  ===========  ===========
 Figure                                                 x = 0        x = 0.9
 =====================================================  ===========  ===========
-Output noise density at 100 kHz (nV/√Hz)               124          127
-Output noise, 1 kHz to 1 MHz (uV rms)                  125          122
+Output noise density at 100 kHz (nV/√Hz)               122          125
+Output noise, 1 kHz to 1 MHz (uV rms)                  119          117
 Noise on one amplitude reading, 1 us each half (uV)    58           57
 =====================================================  ===========  ===========
 
@@ -298,15 +298,16 @@ sweep_linearity.rst and sweep_cp.rst with their figures at each corner.
 
 signoff/pending lists what is still open, and CI prints it.
 
-- Settling misses 40% at ff_hot (78.86% in the CI run on commit eabe2d1,
-  22.63% at tt and 22.19% at ss_cold), where VOUT ramps by about 1.7 mV
-  through each half after the servo change. Five attempts are recorded with
-  the row.
-- The supply current at tt is 0.535 mA, against the 0.5 mA aimed at.
+- A 100 us transient of the whole readout takes 258 s of one core at tt
+  (speed bench, 2026-12-25), against the 60 s that the plan allows, and
+  CI takes longer than the 25 minutes aimed at (section 4). The edge stall
+  that sets the step control is traced to the PHD switching but not fixed.
+  Six attempts are recorded with the row.
+- The offset bench reads the plate mean over mismatch at 55 to 60 us,
+  before it has settled. Two ss_cold samples run for 200 us settled 7 to
+  8% below that reading, so the plate_mean_mismatch figure errs high.
+- The supply current at tt is 0.538 mA, against the 0.5 mA aimed at.
 - The plate conveyor, the excitation source and the integrator are not
   drawn yet.
-- A 100 us transient of the whole readout takes more than the 60 s of one
-  core that the plan allows for CI, with three attempts recorded. CI still
-  runs within 30 minutes on 8 cores.
 - The output noise is an estimate from .noise at the DC state of one clock
   half (section 7), because ngspice has no periodic noise analysis.
