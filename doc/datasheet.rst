@@ -93,8 +93,9 @@ case).
 -----------------------------
 
 The table of this section is that of the previous circuits and was not
-rewritten for this build. The figures of the present circuits, from the CI
-run of 2026-12-24 on commit eabe2d1, are the results table of the README.
+rewritten for this build. The clean-clone CI run of the present circuits had not finished
+when this release of the datasheet was written; the README gives the
+figures of single bench runs on them.
 
 The characteristics below are the figures of the CI run of 2026-12-24
 (``bash .ci/run`` with an empty HOME on a clean clone of the commit "Bench
@@ -300,7 +301,7 @@ signoff/pending lists what is still open, and CI prints it.
 
 - A 100 us transient of the whole readout takes 258 s of one core at tt
   (speed bench, 2026-12-25), against the 60 s that the plan allows, and
-  CI takes longer than the 25 minutes aimed at (section 4). The edge stall
+  CI takes longer than the 25 minutes aimed at (README). The edge stall
   that sets the step control is traced to the PHD switching but not fixed.
   Six attempts are recorded with the row.
 - The offset bench reads the plate mean over mismatch at 55 to 60 us,

@@ -161,9 +161,9 @@ fourth review.
      offset samples, each linearity deck about 650 s                              the PHD switching (failure log 7.1); trtol 7 and clock        25 minutes aimed at (README); the speed row of
                                                                                   corners after each edge stalled in a power-up run, so the     signoff/pending holds the 100 us cost and six attempts
                                                                                   options are unchanged
-28   The README's results came from a run that ended SIGNOFF     records          Every record run again on the circuits of this build, and     covered: make long, crossings, noise, sweep-linearity,
-     FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    sweep-cp, supply-blocks, dc-levels, curves and settling
-     circuits changed since                                                       commit that lands                                             on these circuits; README results from the CI run
+28   The README's results came from a run that ended SIGNOFF     records          Every record run again on the circuits of this build, and     covered in part: make long, crossings, noise,
+     FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    sweep-linearity, sweep-cp, supply-blocks, dc-levels, curves
+     circuits changed since                                                       commit that lands                                             and settling on these circuits; no CI table (run unfinished)
 29   The first filter resistor draws the triangle from EXC,      breaks budget    XCT onto a reference section of the first section's time      covered: the servo current's change at three corners
      about 100 nA within a half for 7 MOhm                                        constant, R1 and the degeneration both rppd, the share        (make settling, doc/settling.rst); servo ripple bench
                                                                                   on rf a ratio of cap_cmim                                     benches/servoripple.sp against an ideal triangle

@@ -33,83 +33,67 @@ future work. doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The tables below are spec/table.md of the CI run of 2026-12-24 (`bash .ci/run`
-with an empty HOME on a clean clone of commit "DC levels and the output
-waveform from the new circuits", eabe2d1). That run exited non-zero:
-signoff/ancvcx.toml ended SIGNOFF FAIL on two items. Settling read 78.86%
-at ff_hot, and the settled plate mean at the end of power-up (a few mV) was
-refused as not printed in mV. The startup bench now declares that figure as
-printed, and settling stands in signoff/pending, so the same figures end
-SIGNOFF OPEN; no clean-clone run was made after those two changes.
-signoff/outcore.toml ended SIGNOFF PASS. Every whole-readout figure comes
-from the extracted output core with the other blocks on schematics with
-estimated wire loads, at the three locked corners; signoff names such a run
-"on the schematic" because not every block is drawn. The block-bench rows of
-the Y loop (20 cases of each conveyor cell and the clock buffer's replica),
-the servo and the integrator gain come from schematics, and the FVF row
-holds the extracted core's VCII4 and VRG buffers beside the integrator's FVF
-on its schematic. The model rows come from the Verilog-A model with
-parameters from block runs at the same corner, compared in the model row
-with the whole readout at x = 0.5. The plate row over mismatch is the
-project's own, from the offset bench's 30 samples at tt and ss_cold.
+The clean-clone CI run of commit "Cint start follows the settled levels with
+the redrawn servo" (996e591; `bash .ci/run` with an empty HOME on 8 cores,
+started at 03:03 UTC on 2026-12-25) had not finished when this commit was
+made 57 minutes later, so this README carries no results table of it and
+none from an earlier run, whose circuits have changed. That run is past the
+25 minutes aimed at. The figures of this build below come from signoff sim
+runs of single benches on the same circuits. Every whole-readout figure
+simulates the extracted output core with the other blocks on schematics
+with estimated wire loads.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 108.18 | mV | tt | 108.18 | 108.18 | met on the schematic |
-| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 117.56 | mV | ss_cold | 99.611 | 117.56 | met on the schematic |
-| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | -0.11089 | % | ss_cold | -0.11089 | 0.037661 | met on the schematic |
-| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0541 | %FS | ff_hot | 0.0229 | 0.0541 | met on the schematic |
-| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.4885 | mV | ff_hot | 5.4885 | 6.516 | met on the schematic |
-| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 | -0.5118 | %FS | ss_cold, 3sigma of 30 samples | -0.5118 | 0.49396 | met on the schematic |
-| Output settling to 1% after each edge, share of the half period | at most 40 | 78.86 | % | ff_hot | 22.19 | 78.86 | missed on the schematic |
-| Phase margin of the regulated Y loop, worst instance and load | at least 50 | 58.886 | deg | ff_hot | 58.886 | 82.069 | met on the schematic |
-| Phase margin of the FVF buffer, worst instance and load | at least 50 | 63.504 | deg | ff_hot | 63.504 | 73.909 | met on the schematic |
-| Phase margin of the common-plate servo loop | at least 45 | 56.957 | deg | ss_cold | 56.957 | 72.924 | met on the schematic |
-| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 50 | us | ss_cold | 30 | 50 | met on the schematic |
-| Recovery to 1% after a 5 pF step of Cp, both directions | at most 100 | 25 | us | ss_cold | 20 | 25 | met on the schematic |
-| Overshoot of the amplitude after a 5 pF step of Cp | at most 10 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.5349 | mA | tt | 0.5349 | 0.5349 | met on the schematic |
-| Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 | 0.5831 | % | ff_hot | 0.0858 | 0.5831 | met on the schematic |
-| Model linearity error, x from -0.9 to 0.9 | at most 0.5 | 0.0317 | %FS | tt | 0.0108 | 0.0317 | met on the schematic (stretch) |
-| Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 | -0.2401 | % | ff_hot | -0.2401 | -0.0483 | met on the schematic (stretch) |
-| Plate mean from VMID at x = 0, Cp = 10 pF, mean +-3 sigma over mismatch | at least -150, at most 150 | 51.342 | mV | ss_cold, 3sigma of 30 samples | -44.558 | 51.342 | met on the schematic |
-| Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA | at least 300 | 796.63 | V/V | ff_hot | 796.63 | 1722.8 | met on the schematic |
-| Plate mean from VMID at the end of power-up, Cp = 0 and 10 pF, worse case | at most 150 |  | mV |  |  |  | not measured |
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Settling at x = +-0.9, Cp = 10 pF (%, limit 40) | 22.07 | 23.35 | 22.25 | `make settling` (doc/settling.rst) |
+| Servo current change within a half, Cp = 10 pF (nA, budget 16) | 1.6 | 1.8 | 1.3 | `make settling` (doc/settling.rst) |
+| Servo loop phase margin (deg, limit 45) | 54.7 | 52.7 | 57.3 | signoff sim of the servo bench |
+| Amplitude at x = 0.9, Cp = 10 pF, 300 us from the bench start (mV) | 108.188 | 117.457 | 100.009 | `make long` (doc/long_runs.rst) |
+| Supply current (mA, limit 1) | 0.538 | | | `make supply-blocks` |
 
-The last row was not measured in that run for the reason above. In the
-startup runs of the schematic readout (signoff sim, 2026-12-24, before the
-servo change) it read 41.4 mV at tt, 79.9 mV at ss_cold and 5.6 mV at ff_hot,
-and in the 300 us runs of doc/long_runs.rst (make long, after the servo
-change) the plate mean stays within 3.0 mV of VMID.
+The plate row over mismatch is the project's own, from the offset bench's
+30 samples at tt and ss_cold. It reads each sample's plate mean at 55 to
+60 us, which two ss_cold samples run for 200 us show to be 7 to 8% above the
+settled mean (doc/failures.rst, section 5.18).
 
-The drawn core, judged alone in signoff/outcore.toml on its extracted netlist,
-has zero DRC errors, matches its schematic in LVS, and gives this row.
+A 100 us transient of the whole
+readout from the bench start at tt, with the extracted core, is the speed
+bench (`signoff sim signoff/ancvcx.toml speed --corner tt`, which prints
+ngspice's rusage; no row uses it, so CI does not run it). Before the servo
+was redrawn it took 258 s of one core with one or two other simulations on
+the machine, of which 200 s load the devices at 15,707 accepted and 5,887
+rejected time points. With the redrawn servo it accepts 15,733 points and
+took 360 s of user time on a machine running about twelve simulations. The
+aim is 60 s. The edge stall that the step control guards against is traced
+to the PHD switching (doc/failures.rst, section 7.1), and signoff/pending
+carries the cost with six attempts. The supply current at tt is 0.538 mA
+against the 0.5 mA aimed at.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output-core amplitude for the plate currents of x = 0.9, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 118.23 | mV | ss_cold | 100.48 | 118.23 | met |
+The records below were run again on the circuits of this build on
+2026-12-25, on the circuits and benches of commit 9af75bc, which differ from those
+of the CI run only in the Cint start of the bench fixture (2.226 V then, 2.205 V now at tt
+and Cp = 0, read from make dc-levels). Their 300 us runs show the amplitude
+at 50 us within 0.016% of that at 300 us from the earlier start.
 
-All three planted faults were caught in that run (swapped_steering by
-amplitude_tt, swapped_bias_sinks by model_agreement, the layout fault
-crossed_sink_unit by LVS). The spec group of signoff/ancvcx.toml took 2126 s
-with other simulations sharing the 8 cores, so the whole run took longer than
-the 30 minutes aimed at; its wall time was not printed, because the run
-stopped at the failure. A 100 us transient of the whole readout from the
-bench start at tt, with the extracted core, is the speed bench
-(`signoff sim signoff/ancvcx.toml speed --corner tt`, which prints ngspice's
-rusage; no row uses it, so CI does not run it). On 2026-12-24 it took 259 s
-of one core (user time from /usr/bin/time, with one or two other
-simulations on the machine; 147 s and 141 s in earlier measurements), of
-which 200 s load the devices at 15,707 accepted time points. The aim is
-60 s, and signoff/pending carries the miss with its attempts. The supply current at
-tt is 0.535 mA against the 0.5 mA aimed at.
+| Record | Target | Made on |
+|---|---|---|
+| doc/long_runs.rst | `make long` | circuits of 9af75bc |
+| doc/crossings.rst | `make crossings` | circuits of 9af75bc |
+| doc/supply_blocks.rst | `make supply-blocks` | circuits of 9af75bc |
+| doc/noise.rst | `make noise` | circuits of 9af75bc |
+| doc/waveform.png | `make curves` | circuits of 9af75bc |
+| doc/sweep_linearity.rst, .png | `make sweep-linearity` | circuits of 9af75bc |
+| doc/sweep_cp.rst, .png | `make sweep-cp` | circuits of 9af75bc |
+| doc/settling.rst | `make settling` | circuits of 9af75bc |
+| doc/dc_levels.rst | `make dc-levels` | circuits of 9af75bc, dclevels deck of 996e591 |
 
-doc/settling.rst records the settling parts at each corner, and
-doc/long_runs.rst the 300 us runs from the bench start at every corner after
-this change. doc/crossings.rst, doc/noise.rst, doc/sweep_linearity.rst and
-doc/sweep_cp.rst come from the circuits before the conveyor split, the new
-output buffer and the new servo, and were not run again. doc/failures.rst
-lists the failures met on the way.
+The 10 to 5 pF step of Cp on the ss_cold mismatch sample farthest from VMID
+(seed 5, plate mean 77.9 mV among the offset samples of that CI run) was
+started from the CI run's cpstep deck with that sample's model header
+(tools/reseed.tcl, as make cpstep-worst does), but had not finished when this
+commit was made, so its recovery is not recorded.
+
+doc/failures.rst lists the failures met on the way.
 
 ## Using it
 
