@@ -87,11 +87,13 @@ at 50 us within 0.016% of that at 300 us from the earlier start.
 | doc/settling.rst | `make settling` | circuits of 9af75bc |
 | doc/dc_levels.rst | `make dc-levels` | circuits of 9af75bc, dclevels deck of 996e591 |
 
-The 10 to 5 pF step of Cp on the ss_cold mismatch sample farthest from VMID
-(seed 5, plate mean 77.9 mV among the offset samples of that CI run) was
-started from the CI run's cpstep deck with that sample's model header
-(tools/reseed.tcl, as make cpstep-worst does), but had not finished when this
-commit was made, so its recovery is not recorded.
+The 10 to 5 pF step of Cp was run once on the ss_cold mismatch sample
+farthest from VMID (seed 5, plate mean 77.9 mV among the offset samples of
+that CI run), from the CI run's cpstep deck with that sample's model header
+(tools/reseed.tcl, as make cpstep-worst does; ngspice and tools/cpstep.tcl,
+03:53 to 04:00 UTC on 2026-12-25). The amplitude recovers within 1% in
+25 us after the step up and after the step down (100 us allowed), with no
+overshoot, to 118.34 and 118.56 mV.
 
 doc/failures.rst lists the failures met on the way.
 
