@@ -37,8 +37,10 @@ The clean-clone CI run of commit "Cint start follows the settled levels with
 the redrawn servo" (996e591; `bash .ci/run` with an empty HOME on 8 cores,
 started at 03:03 UTC on 2026-12-25) had not finished when this commit was
 made 57 minutes later, so this README carries no results table of it and
-none from an earlier run, whose circuits have changed. That run is past the
-25 minutes aimed at. The figures of this build below come from signoff sim
+none from an earlier run, whose circuits have changed. By then its log showed the spec
+group of signoff/ancvcx.toml passed, 18 of 18 items in 3476 s, with the
+planted faults and signoff/outcore.toml still to run, so the run is past
+the 25 minutes aimed at. The figures of this build below come from signoff sim
 runs of single benches on the same circuits. Every whole-readout figure
 simulates the extracted output core with the other blocks on schematics
 with estimated wire loads.
