@@ -35,10 +35,13 @@ proc figures::netlists {tool path} {
 
 # Every "name = number" line of an ngspice log, as a dict. The tool name
 # prefixes each error.
-proc figures::read {tool path} {
+# With padded set, the equals sign may carry the padding that .meas prints.
+proc figures::read {tool path {padded 0}} {
     set text [text $tool $path]
+    set equals [expr {$padded ? { += +} : { = }}]
+    set pattern [string map [list EQUALS $equals] {^([A-Za-z_]\w*)EQUALS(\S+)\s*$}]
     set result {}
-    foreach {line name value} [regexp -all -inline -line {^([A-Za-z_]\w*) = (\S+)\s*$} $text] {
+    foreach {line name value} [regexp -all -inline -line $pattern $text] {
         dict set result $name $value
     }
     return $result

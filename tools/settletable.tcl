@@ -19,17 +19,6 @@ proc settletable::budget {cp} {
     return [expr {10.0 * ($plate + $cp + $pad) / $plate}]
 }
 
-# A bench log as a dict of figures. The settleparts bench prints its figures
-# from .meas, which pads the equals sign.
-proc settletable::figures {path} {
-    set text [figures::text settletable $path]
-    set result {}
-    foreach {line name value} [regexp -all -inline -line {^([A-Za-z_]\w*) += +(\S+)\s*$} $text] {
-        dict set result $name $value
-    }
-    return $result
-}
-
 proc settletable::figure {log name} {
     return [figures::value settletable $log $name]
 }
@@ -51,7 +40,7 @@ proc settletable::tables {runs} {
         if {![string is double -strict $cp] || $cp < 0} {
             error "settletable: Cp '$cp' of $label is not a capacitance in pF"
         }
-        set log [figures $partsLog]
+        set log [figures::read settletable $partsLog 1]
         set budget [budget $cp]
         set rise [figure $log servo_rise_na]
         set fall [figure $log servo_fall_na]
@@ -72,7 +61,7 @@ proc settletable::tables {runs} {
         }
         lappend parts $row
 
-        set log [figures $settleLog]
+        set log [figures::read settletable $settleLog 1]
         set worst [figure $log settle_pct]
         lappend settle [list $label [format %g $cp] [format %.2f $worst] \
             [format %.2f [figure $log settle_xp_pct]] [format %.2f [figure $log settle_xn_pct]]]
