@@ -18,9 +18,12 @@
 .param tclk = 0
 
 * settled state of the loop, so that a run of 50 us is enough
-* The plate triangle spans 1.25 V for every Cp once I1 + I2 = 2Iref, and the
-* servo holds its mean about 16 mV above VMID at every corner, so it starts a
-* high half at VMID - 0.609 V. A power-up run starts from zero.
+* The plate triangle spans about 1.25 V for every Cp once I1 + I2 = 2Iref,
+* and a high half starts at VMID - 0.609 V. Settled, the servo holds the
+* plate mean 9 to 12 mV above VMID (make long, 300 us) and the triangle spans
+* 1.243 to 1.246 V (offset bench, sample 1 at tt and ss_cold), so the
+* settled start lies about 3 mV below this one. A power-up run starts from
+* zero.
 * Cint follows its settled level in the dclevels bench at the three sign-off
 * corners (1.703, 2.205 and 2.748 V at Cp = 0 for 3.0, 3.3 and 3.6 V), which
 * the supply tells apart. At other supplies the start is interpolated.

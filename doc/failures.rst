@@ -332,6 +332,16 @@ scratch runs unless a project bench is named.
    of 150 us would double the cost of the 60 offset samples, so the read
    stays, and signoff/pending carries it.
 
+5.19 Operating point of the DC-level bench at ss_cold
+   The dclevels deck read the copy of Rint from an operating point of its
+   own before its transients. That operating point takes none of the
+   fixture's .ic lines, so the clock phases were free along the gmin steps
+   (as in 5.13), and with the redrawn servo it failed at ss_cold: gmin and
+   source stepping did not converge and ngspice's transient fallback
+   stopped with 'timestep too small' (make dc-levels, 2026-12-25). The deck
+   now reads the Rint copy at 40 us in its first transient, whose operating
+   point holds the .ic start, and make dc-levels ran at all three corners.
+
 6. Output core layout
 ---------------------
 
@@ -453,3 +463,68 @@ scratch runs unless a project bench is named.
    points, no better than trtol = 7 alone, and the power-up run of startup
    at tt stalled at 4.77 us during the supply ramp, away from any clock
    edge. Neither change was kept.
+
+7.2 The NaN inside the transistor model
+   A diagnostic library preloaded into ngspice (in a scratch folder, not
+   part of the project) unmasked the processor's invalid-operation and
+   overflow traps a few seconds into a run and printed where each trap
+   fell. It was run on two stalls: the power-up run at tt with
+   chgtol = 1e-12 (7.3), which stopped at 1.88 us, and 10 us of the
+   readout at tt with ngspice's default reltol and trtol, which stopped at
+   the PHD switching as in 7.1 (2026-12-25). In both, the first invalid
+   operation that was not discarded is a square root inside the compiled
+   PSP model of the kit (psp103.osdi), of 1 - x with x above 1 by 7e-10 to
+   1.7e-6; every device current reads NaN from the next iteration on. The
+   kit's model source has one such root in its junction model, the SRH
+   term of JUNCAP2, sqrt(1 - 2 psistar / (vbi - vjsrh)), where vjsrh is a
+   smooth limit of the junction voltage. The limit keeps the argument
+   positive only up to rounding, which a junction driven far into forward
+   bias exceeds. Before the first such root the runs raised only invalid
+   logarithms whose results a following max() discards. The iterate's
+   node voltages were not read, so that the bias comes from a Newton
+   iterate of the failing step, not from any accepted point, is an
+   inference from the model's equations and the stall's timing. ngspice
+   passes OSDI models the last iterate with no limiting and retries a
+   failed step from that iterate (7.1), so the NaN stays. The kit's models
+   and ngspice are the machine's and stay as installed, so the step
+   control keeps every step short where the clock paths switch.
+
+7.3 Looser charge tolerance
+   chgtol, the floor of the charge tolerance in ngspice's truncation-error
+   test, loosens the step control for the small charges of the transistors
+   and leaves the sensor capacitors and Cint under reltol. 20 us of the
+   readout at tt from the bench start (x = 0.9, Cp = 10 pF, trtol = 1,
+   ngspice on a signoff sim deck with rusage, 2026-12-25, six runs sharing
+   the machine):
+
+   ============================  ===========  ===============  ===============
+   Figure                        as kept      chgtol = 1e-13   chgtol = 1e-12
+   ============================  ===========  ===============  ===============
+   Accepted time points          3175         1737             989
+   Rejected time points          1169         597              284
+   Transient iterations          13837        8127             6321
+   Amplitude at 20 us (mV)       108.138      108.140          108.132
+   ============================  ===========  ===============  ===============
+
+   92% of the accepted points of the kept run lie within the first 125 ns
+   of each half, at the clock edge and at the PHD switching about 30 ns
+   later, at 5 to 40 ps apiece. With chgtol = 1e-12 the power-up run
+   (ramp of 10 us, Cp = 0) stalled at exc at 1.88 us at tt, 7.53 us at
+   ss_cold and 10.003 us at ff_hot. With chgtol = 1e-13 it ran 20 us at
+   the three corners, but the step control is then as loose at the edges
+   as with trtol = 7, whose one stall showed only in the twelfth run of its
+   checks (7.1), and the cause of 7.2 is unchanged. Neither value was kept.
+
+7.4 An operating point without the direct Newton iterations
+   In the 91 run logs of the clean-clone CI run of 996e591, every
+   operating point was found by dynamic gmin stepping after itl1's 1000
+   direct Newton iterations had failed, except those of the power-up runs,
+   which start from a supply at zero. ngspice's dynamic gmin stepping
+   starts from zeroed node voltages and states (its cktop.c), so the
+   failed iterations leave nothing to it. The option noopiter skips them,
+   and stands in all four configurations. On the speed
+   bench's deck at tt and on the offset deck of the ss_cold sample of seed
+   5, the initial transient solution is the same to 0.12 uV (ten digits at
+   the nodes printed), and the operating point takes 932 and 1001 fewer
+   iterations. The speed bench's operating point fell from 2901 to 1948
+   iterations (rusage, signoff sim, 2026-12-25).
