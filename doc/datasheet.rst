@@ -92,51 +92,46 @@ case).
 4. Electrical characteristics
 -----------------------------
 
-The table of this section is that of the previous circuits and was not
-rewritten for this build. The clean-clone CI run of the present circuits had not finished
-when this release of the datasheet was written; the README gives the
-figures of single bench runs on them.
+The characteristics below are the figures of the clean-clone CI run of
+commit 815762a (``bash .ci/run`` with an empty HOME on 8 cores,
+2026-12-25; make check took 3312 s, and both configurations ended SIGNOFF
+PASS). Each range gives the least and the greatest figure over the corners
+tt, ss_cold and ff_hot (offset and the plate mean over mismatch as mean
++-3 sigma of 30 samples at tt and ss_cold; supply current at tt alone).
+The source column says what was simulated: readout is the whole readout
+with the extracted output core and every other block on its schematic with
+estimated wire loads, schematic is a block bench on schematics, ext core is
+the extracted output core alone, and model is the Verilog-A model of
+section 8 with parameters from block runs at the same corner.
 
-The characteristics below are the figures of the CI run of 2026-12-24
-(``bash .ci/run`` with an empty HOME on a clean clone of the commit "Bench
-start of Cint follows the settled levels with the resized replica load",
-1322 s on 8 cores). Each value gives the least and the greatest
-figure over the corners tt, ss_cold and ff_hot (offset over 30 mismatch
-samples at tt and ss_cold; supply current at tt alone). The source column
-says what was simulated: readout is the whole readout with the extracted
-output core and every other block on its schematic with estimated wire loads,
-schematic is a block bench on schematics, ext core is the extracted output
-core alone, and model is the Verilog-A model of section 8 with parameters
-from block runs at the same corner.
+====================================================================================  =============================  =========================  ====  ===================  =============
+Characteristic                                                                        Limit                          CI run, least to greatest  Unit  Source               Status
+====================================================================================  =============================  =========================  ====  ===================  =============
+Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%)                               at least 102.6, at most 113.4  108.19                     mV    readout              met
+Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%)                         at least 86.4, at most 129.6   100.01 to 117.45           mV    readout              met
+Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9                                 at least -3, at most 3         -0.18464 to -0.051909      %     readout              met
+Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF                       at most 1.5                    0.0176 to 0.0567           %FS   readout              met
+Signed amplitude follows the sign of x at \|x\| = 0.05                                at least 0                     5.5325 to 6.5135           mV    readout              met
+Signed amplitude at x = 0, mean +-3 sigma over mismatch                               at least -1.5, at most 1.5     -0.44016 to 0.44426        %FS   readout              met
+Output settling to 1% after each edge, share of the half period                       at most 40                     22.08 to 23.45             %     readout              met
+Phase margin of the regulated Y loop, worst instance and load                         at least 50                    58.886 to 82.069           deg   schematic            met
+Phase margin of the FVF buffer, worst instance and load                               at least 50                    63.504 to 73.909           deg   schematic, ext core  met
+Phase margin of the common-plate servo loop                                           at least 45                    52.725 to 57.283           deg   schematic            met
+Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF                         at most 100                    35 to 55                   us    readout              met
+Recovery to 1% after a 5 pF step of Cp, both directions                               at most 100                    20 to 25                   us    readout              met
+Overshoot of the amplitude after a 5 pF step of Cp                                    at most 10                     0                          %     readout              met
+Supply current at 3.3 V and 27 C, clock running                                       at most 1                      0.53812                    mA    readout              met
+Model against transistors, amplitude at x = 0.5, Cp = 10 pF                           at least -2, at most 2         0.3113 to 0.3442           %     model, readout       met
+Model linearity error, x from -0.9 to 0.9                                             at most 0.5                    0.005 to 0.0117            %FS   model                met (stretch)
+Model gain error against 2*Rg*Iref*x with Cp = 20 pF                                  at least -3, at most 3         -0.0946 to 0.0903          %     model                met (stretch)
+Plate mean from VMID at x = 0, Cp = 10 pF, mean +-3 sigma over mismatch               at least -150, at most 150     -78.433 to 101.21          mV    readout              met
+Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA                      at least 300                   796.63 to 1722.8           V/V   schematic            met
+Plate mean from VMID at the end of power-up, Cp = 0 and 10 pF, worse case             at most 150                    8.367 to 12.981            mV    readout              met
+Output-core amplitude for the plate currents of x = 0.9, every corner (108 mV +-20%)  at least 86.4, at most 129.6   100.48 to 118.23           mV    ext core             met
+====================================================================================  =============================  =========================  ====  ===================  =============
 
-============================================  ==============  =======================  ====  ===================
-Characteristic                                Limit           CI run, three corners    Unit  Source
-============================================  ==============  =======================  ====  ===================
-Amplitude, x = 0.9, Cp = 10 pF, tt            102.6 to 113.4  108.26                   mV    readout
-Amplitude, x = 0.9, Cp = 10 pF, every corner  86.4 to 129.6   100.10 to 117.51         mV    readout
-Change from Cp = 0 to 10 pF, x = 0.9          -3 to 3         -0.246 to -0.079         %     readout
-Linearity error, 7 points, x = -0.9 to 0.9    at most 1.5     0.017 to 0.053           %FS   readout
-Signed amplitude at x = 0.05                  at least 0      5.53 to 6.51             mV    readout
-Offset at x = 0, mean +-3 sigma, 30 samples   -1.5 to 1.5     -0.620 to 0.565          %FS   readout
-Settling to 1%, share of the half period      at most 40      34.94 to 42.21 (missed)  %     readout
-Y loop phase margin, worst case               at least 50     59.7 to 83.0             deg   schematic
-FVF phase margin, worst case                  at least 50     76.6 to 83.5             deg   schematic, ext core
-Servo loop phase margin                       at least 45     52.1 to 55.7             deg   schematic
-Power-up to 1% of the final amplitude         at most 100     35 to 55                 us    readout
-Recovery after a 5 pF step of Cp              at most 100     20 to 25                 us    readout
-Overshoot after a 5 pF step of Cp             at most 10      0                        %     readout
-Supply current, tt                            at most 1       0.598                    mA    readout
-Integrator DC loop gain                       at least 300    793 to 1712              V/V   schematic
-Plate mean from VMID after power-up           at most 150     4.4 to 76.1              mV    readout
-Output-core amplitude, x = 0.9 currents       86.4 to 129.6   100.46 to 118.23         mV    ext core
-Model against transistors, x = 0.5            -2 to 2         0.101 to 0.128           %     model, readout
-Model linearity error (stretch)               at most 0.5     0.0036 to 0.0089         %FS   model
-Model gain error at Cp = 20 pF (stretch)      -3 to 3         -0.264 to -0.024         %     model
-============================================  ==============  =======================  ====  ===================
-
-Settling misses its limit at ss_cold (42.21% at x = +0.9); section 9 gives
-the state of that row. The output waveform of section 5 shows the edge
-transient that it measures.
+Every row is met at every corner. The output waveform of section 5 shows
+the edge transient that the settling row measures.
 
 
 5. Typical performance curves
@@ -299,11 +294,13 @@ sweep_linearity.rst and sweep_cp.rst with their figures at each corner.
 
 signoff/pending lists what is still open, and CI prints it.
 
-- A 100 us transient of the whole readout takes 258 s of one core at tt
-  (speed bench, 2026-12-25), against the 60 s that the plan allows, and
-  CI takes longer than the 25 minutes aimed at (README). The edge stall
-  that sets the step control is traced to the PHD switching but not fixed.
-  Six attempts are recorded with the row.
+- A 100 us transient of the whole readout takes 226.6 s of one core at tt
+  (speed bench on an idle machine, 2026-12-25), against the 60 s that the
+  plan allows, and make check took 3312 s of the clean-clone CI run,
+  against the 25 minutes aimed at (README). The step control stays tight
+  because a step across the PHD switching ends in a NaN from the
+  transistor model's junction term; eight attempts are recorded with the
+  row.
 - The offset bench reads the plate mean over mismatch at 55 to 60 us,
   before it has settled. Two ss_cold samples run for 200 us settled 7 to
   8% below that reading, so the plate_mean_mismatch figure errs high.

@@ -153,24 +153,28 @@ fourth review.
 ===  ==========================================================  ===============  ============================================================  ==========================================================
 #    Failing case                                                Severity         Fix                                                           Covered by
 ===  ==========================================================  ===============  ============================================================  ==========================================================
-26   Settling at ff_hot 78.86%: VOUT tilts through every half,   breaks row       Servo redrawn with an rppd first section, matched followers,  covered: settling row at every corner, 22.07 to 23.35% at
+26   Settling at ff_hot 78.86%: VOUT tilts through every half,   breaks row       Servo redrawn with an rppd first section, matched followers,  covered: settling row at every corner, 22.08 to 23.45% at
      because the servo's current into EXC changed by 303 nA                       two more sections and a feedforward onto a reference          Cp = 10 pF; the servo current's change at three corners
-     from 30% of the half to its end (92 nA at tt) through a                      section; pair of 1.28 to 1.41 uS (failure log 5.14)           and Cp = 0, 10 and 20 pF, at most 1.9 nA (make settling,
+     from 30% of the half to its end (92 nA at tt) through a                      section; pair of 1.28 to 1.41 uS (failure log 5.14)           and Cp = 0, 10 and 20 pF, at most 1.6 nA (make settling,
      2.2 to 2.6 uS pair                                                                                                                         doc/settling.rst)
-27   CI took 2033 s on a clean clone, half of it in the 60       CI time          The edge stall was traced to a failed Newton step across      not covered: the clean-clone CI run took longer than the
-     offset samples, each linearity deck about 650 s                              the PHD switching (failure log 7.1); trtol 7 and clock        25 minutes aimed at (README); the speed row of
-                                                                                  corners after each edge stalled in a power-up run, so the     signoff/pending holds the 100 us cost and six attempts
-                                                                                  options are unchanged
-28   The README's results came from a run that ended SIGNOFF     records          Every record run again on the circuits of this build, and     covered in part: make long, crossings, noise,
-     FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    sweep-linearity, sweep-cp, supply-blocks, dc-levels, curves
-     circuits changed since                                                       commit that lands                                             and settling on these circuits; no CI table (run unfinished)
+27   CI took 2033 s on a clean clone, half of it in the 60       CI time          The edge stall was traced to a NaN from the junction term of  not covered: make check took 3312 s of the clean-clone CI
+     offset samples, each linearity deck about 650 s                              the kit's PSP model at a Newton iterate across the PHD        run of 815762a, against the 25 minutes aimed at (README);
+                                                                                  switching, from which ngspice retries (failure log 7.1,       the speed row of signoff/pending holds the 100 us cost and
+                                                                                  7.2); trtol 7 and a looser chgtol stalled in power-up runs,   eight attempts
+                                                                                  so the step control is unchanged; the operating point skips
+                                                                                  its failing direct iterations (7.4)
+28   The README's results came from a run that ended SIGNOFF     records          Every record run again on the circuits of this build, and     covered: README and datasheet tables from the clean-clone
+     FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    CI run of 815762a; make long, dc-levels, supply-blocks,
+     circuits changed since                                                       commit that lands                                             curves, crossings, settling, noise, sweep-linearity and
+                                                                                                                                                sweep-cp on its circuits (README)
 29   The first filter resistor draws the triangle from EXC,      breaks budget    XCT onto a reference section of the first section's time      covered: the servo current's change at three corners
      about 100 nA within a half for 7 MOhm                                        constant, R1 and the degeneration both rppd, the share        (make settling, doc/settling.rst); servo ripple bench
                                                                                   on rf a ratio of cap_cmim                                     benches/servoripple.sp against an ideal triangle
 30   Three poles near 45 kHz cannot be a passive ladder          breaks margin    One passive rppd section, matched NMOS followers on both      covered: servo_pm row at every corner (52.7 to 57.3
      (43 degrees rppd, 29 degrees rhigh at ss_cold)              or budget        sides, two more sections on the sense side                    degrees, signoff sim of the servo bench); the servo current's change
-31   The cost levers of the plan could not reach 60 s per        misses aim       Not fixed in this build. The speed bench gives the rusage     not covered: the 100 us cost (258 s of one core at tt)
-     100 us, because the accepted points set the cost                             figures (failure log 7.1)                                     stands in signoff/pending with its attempts
+31   The cost levers of the plan could not reach 60 s per        misses aim       Not fixed in this build. The speed bench gives the rusage     not covered: the 100 us cost (226.6 s of one core at tt)
+     100 us, because the accepted points set the cost                             figures; 92% of the accepted points lie within 125 ns of      stands in signoff/pending with its attempts
+                                                                                  each switching (failure log 7.1, 7.3)
 32   The budgets had no margin (settling shares summed to        budget           Servo share 0.1% of the amplitude, 16 nA at Cp = 10 pF and    covered: settling row; servo current's change against
      1.03%, coupling 0.82 at Cp = 0, 1.0 uS gives 112 mV)                         11 nA at Cp = 0; transconductance of 1.28 uS or more in the   its budget in doc/settling.rst; plate_mean_mismatch row
                                                                                   cold                                                          (README results, aim 100 mV)

@@ -293,8 +293,8 @@ scratch runs unless a project bench is named.
    and reference sides, two more sections, a feedforward capacitor onto a
    reference section of the first section's time constant, and an rppd
    degenerated pair of 1.28 to 1.41 uS. Its current now changes by at most
-   1.9 nA at every corner and Cp, and settling reads 22 to 23% at Cp = 10 pF
-   (make settling, doc/settling.rst).
+   1.6 nA at every corner and Cp, and settling reads 22 to 24% at Cp = 10 pF
+   (make settling, doc/settling.rst, 2026-12-25 07:11 to 07:41 UTC).
 
 5.15 Servo ripple bench driven through VMID
    The first servo-alone bench drove the triangle in series from VMID, so

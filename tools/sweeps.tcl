@@ -501,7 +501,7 @@ proc sweeps::document {kind corners png} {
             lappend parts [wrap "A least-squares line is fitted to the amplitudes of each\
                 corner. The full scale is its slope times 0.95. The linearity error is the\
                 largest distance of a point from the line fitted over the same range, in\
-                percent of that line's full scale (its slope times the largest |x| of the\
+                percent of that line's full scale (its slope times the largest magnitude of x in the\
                 range), as the specification's linearity row takes it. The gain compares\
                 the slope over the whole sweep with that of the ideal amplitude 2\u00b7Rg\u00b7Iref\u00b7x,\
                 with Rg and Iref of the same corner, and the offset is the amplitude at\

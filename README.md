@@ -33,69 +33,102 @@ future work. doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The clean-clone CI run of commit "Cint start follows the settled levels with
-the redrawn servo" (996e591; `bash .ci/run` with an empty HOME on 8 cores,
-started at 03:03 UTC on 2026-12-25) had not finished when this commit was
-made 57 minutes later, so this README carries no results table of it and
-none from an earlier run, whose circuits have changed. By then its log showed the spec
-group of signoff/ancvcx.toml passed, 18 of 18 items in 3476 s, with the
-planted faults and signoff/outcore.toml still to run, so the run is past
-the 25 minutes aimed at. The figures of this build below come from signoff sim
-runs of single benches on the same circuits. Every whole-readout figure
-simulates the extracted output core with the other blocks on schematics
-with estimated wire loads.
+The table below is that of the clean-clone CI run of commit 815762a
+("Operating point without the failed direct Newton iterations"):
+`bash .ci/run` with an empty HOME on a fresh clone and 8 cores, started at
+06:05 UTC on 2026-12-25 with nothing else running. make check took 3312 s
+(the wall time that .ci/run prints), against the 25 minutes aimed at. The
+tcltest suite passed 300 of 300. signoff/ancvcx.toml ended SIGNOFF PASS
+(lock; spec 18 of 18 items in 2999 s; faults 2 of 2 in 272 s) and
+signoff/outcore.toml SIGNOFF PASS (lock, lvs, pex, spec, drc and faults).
+The commit that adds this table changes only documentation, records, the
+text of the speed row of signoff/pending and one sentence that
+tools/sweeps.tcl writes into the linearity sweep record (its "|x|" read as
+an rst substitution); tcltest passes 300 of 300 on it.
 
-| Figure | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|
-| Settling at x = +-0.9, Cp = 10 pF (%, limit 40) | 22.07 | 23.35 | 22.25 | `make settling` (doc/settling.rst) |
-| Servo current change within a half, Cp = 10 pF (nA, budget 16) | 1.6 | 1.8 | 1.3 | `make settling` (doc/settling.rst) |
-| Servo loop phase margin (deg, limit 45) | 54.7 | 52.7 | 57.3 | signoff sim of the servo bench |
-| Amplitude at x = 0.9, Cp = 10 pF, 300 us from the bench start (mV) | 108.188 | 117.457 | 100.009 | `make long` (doc/long_runs.rst) |
-| Supply current (mA, limit 1) | 0.538 | | | `make supply-blocks` |
+The source column says what was simulated: readout is the whole readout
+with the extracted output core and every other block on its schematic with
+estimated wire loads, schematic a block bench on schematics, ext core the
+extracted output core alone (signoff/outcore.toml), and model the Verilog-A
+model with parameters from block runs at the same corner. The status is
+signoff's own wording. Offset and the plate mean over mismatch are mean
++-3 sigma of 30 fixed-seed samples at tt and ss_cold.
 
-The plate row over mismatch is the project's own, from the offset bench's
-30 samples at tt and ss_cold. It reads each sample's plate mean at 55 to
-60 us, which two ss_cold samples run for 200 us show to be 7 to 8% above the
-settled mean (doc/failures.rst, section 5.18).
+| Row | Limit | Worst (where) | Least to greatest | Unit | Source | Status |
+|---|---|---|---|---|---|---|
+| Amplitude at x = 0.9, Cp = 10 pF, typical (108 mV +-5%) | at least 102.6, at most 113.4 | 108.19 (tt) | 108.19 | mV | readout | met on the schematic |
+| Amplitude at x = 0.9, Cp = 10 pF, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 117.45 (ss_cold) | 100.01 to 117.45 | mV | readout | met on the schematic |
+| Amplitude change from Cp = 0 to Cp = 10 pF at x = 0.9 | at least -3, at most 3 | -0.18464 (ff_hot) | -0.18464 to -0.051909 | % | readout | met on the schematic |
+| Linearity error, seven points of x from -0.9 to 0.9, Cp = 10 pF | at most 1.5 | 0.0567 (ff_hot) | 0.0176 to 0.0567 | %FS | readout | met on the schematic |
+| Signed amplitude follows the sign of x at \|x\| = 0.05 | at least 0 | 5.5325 (ff_hot) | 5.5325 to 6.5135 | mV | readout | met on the schematic |
+| Signed amplitude at x = 0, mean +-3 sigma over mismatch | at least -1.5, at most 1.5 | 0.44426 (ss_cold, 3sigma of 30 samples) | -0.44016 to 0.44426 | %FS | readout | met on the schematic |
+| Output settling to 1% after each edge, share of the half period | at most 40 | 23.45 (ss_cold) | 22.08 to 23.45 | % | readout | met on the schematic |
+| Phase margin of the regulated Y loop, worst instance and load | at least 50 | 58.886 (ff_hot) | 58.886 to 82.069 | deg | schematic | met on the schematic |
+| Phase margin of the FVF buffer, worst instance and load | at least 50 | 63.504 (ff_hot) | 63.504 to 73.909 | deg | schematic, ext core | met on the schematic |
+| Phase margin of the common-plate servo loop | at least 45 | 52.725 (ss_cold) | 52.725 to 57.283 | deg | schematic | met on the schematic |
+| Power-up to amplitude within 1% of final, x = 0.9, Cp = 10 pF | at most 100 | 55 (ss_cold) | 35 to 55 | us | readout | met on the schematic |
+| Recovery to 1% after a 5 pF step of Cp, both directions | at most 100 | 25 (tt) | 20 to 25 | us | readout | met on the schematic |
+| Overshoot of the amplitude after a 5 pF step of Cp | at most 10 | 0 (tt) | 0 | % | readout | met on the schematic |
+| Supply current at 3.3 V and 27 C, clock running | at most 1 | 0.53812 (tt) | 0.53812 | mA | readout | met on the schematic |
+| Model against transistors, amplitude at x = 0.5, Cp = 10 pF | at least -2, at most 2 | 0.3442 (ss_cold) | 0.3113 to 0.3442 | % | model, readout | met on the schematic |
+| Model linearity error, x from -0.9 to 0.9 | at most 0.5 | 0.0117 (tt) | 0.005 to 0.0117 | %FS | model | met on the schematic (stretch) |
+| Model gain error against 2*Rg*Iref*x with Cp = 20 pF | at least -3, at most 3 | -0.0946 (ff_hot) | -0.0946 to 0.0903 | % | model | met on the schematic (stretch) |
+| Plate mean from VMID at x = 0, Cp = 10 pF, mean +-3 sigma over mismatch | at least -150, at most 150 | 101.21 (ss_cold, 3sigma of 30 samples) | -78.433 to 101.21 | mV | readout | met on the schematic |
+| Integrator DC loop gain beta6*R_X/(Rint + 1/gm), Icorr near 8 uA | at least 300 | 796.63 (ff_hot) | 796.63 to 1722.8 | V/V | schematic | met on the schematic |
+| Plate mean from VMID at the end of power-up, Cp = 0 and 10 pF, worse case | at most 150 | 12.981 (ff_hot) | 8.367 to 12.981 | mV | readout | met on the schematic |
+| Output-core amplitude for the plate currents of x = 0.9, every corner (108 mV +-20%) | at least 86.4, at most 129.6 | 118.23 (ss_cold) | 100.48 to 118.23 | mV | ext core | met |
 
-A 100 us transient of the whole
-readout from the bench start at tt, with the extracted core, is the speed
-bench (`signoff sim signoff/ancvcx.toml speed --corner tt`, which prints
-ngspice's rusage; no row uses it, so CI does not run it). Before the servo
-was redrawn it took 258 s of one core with one or two other simulations on
-the machine, of which 200 s load the devices at 15,707 accepted and 5,887
-rejected time points. With the redrawn servo it accepts 15,733 points and
-took 360 s of user time on a machine running about twelve simulations. The
-aim is 60 s. The edge stall that the step control guards against is traced
-to the PHD switching (doc/failures.rst, section 7.1), and signoff/pending
-carries the cost with six attempts. The supply current at tt is 0.538 mA
+The planted faults were caught: tests/faults/swapped_steering.patch by
+spec:amplitude_tt (155.9 mV at tt), tests/faults/swapped_bias_sinks.patch
+by spec:model_agreement (25.5% at ff_hot), and
+tests/faults/crossed_sink_unit.patch by lvs:outcore. The drawn output core
+measures 33,735 um² (outcore.area_um2 of the same run).
+
+The plate row over mismatch is the project's own. It reads each sample's
+plate mean at 55 to 60 us, which two ss_cold samples run for 200 us show to
+be 7 to 8% above the settled mean (doc/failures.rst, section 5.18).
+
+A 100 us transient of the whole readout from the bench start at tt, with
+the extracted core, is the speed bench (`signoff sim signoff/ancvcx.toml
+speed --corner tt`, which prints ngspice's rusage; no row uses it, so CI
+does not run it). On the circuits and options of 815762a it took 226.6 s of
+one core on an otherwise idle machine (07:07 UTC, 2026-12-25): 222.1 s of
+analysis, of which 8.7 s is the operating point, 15,745 accepted and 6,006
+rejected time points. The aim is 60 s. The step control stays tight because
+a step across the PHD switching ends in a NaN from the transistor model's
+junction term (doc/failures.rst, sections 7.1 to 7.4), and signoff/pending
+carries the cost with eight attempts. The supply current at tt is 0.538 mA
 against the 0.5 mA aimed at.
 
-The records below were run again on the circuits of this build on
-2026-12-25, on the circuits and benches of commit 9af75bc, which differ from those
-of the CI run only in the Cint start of the bench fixture (2.226 V then, 2.205 V now at tt
-and Cp = 0, read from make dc-levels). Their 300 us runs show the amplitude
-at 50 us within 0.016% of that at 300 us from the earlier start.
+The records below were made with make on the circuits, benches and
+options of 815762a (its bench fixture differs from the tree of these runs
+only in a comment), on 2026-12-25.
 
-| Record | Target | Made on |
+| Record | Target | Run |
 |---|---|---|
-| doc/long_runs.rst | `make long` | circuits of 9af75bc |
-| doc/crossings.rst | `make crossings` | circuits of 9af75bc |
-| doc/supply_blocks.rst | `make supply-blocks` | circuits of 9af75bc |
-| doc/noise.rst | `make noise` | circuits of 9af75bc |
-| doc/waveform.png | `make curves` | circuits of 9af75bc |
-| doc/sweep_linearity.rst, .png | `make sweep-linearity` | circuits of 9af75bc |
-| doc/sweep_cp.rst, .png | `make sweep-cp` | circuits of 9af75bc |
-| doc/settling.rst | `make settling` | circuits of 9af75bc |
-| doc/dc_levels.rst | `make dc-levels` | circuits of 9af75bc, dclevels deck of 996e591 |
+| doc/long_runs.rst | `make long` | 05:29 to 06:02 UTC |
+| doc/dc_levels.rst | `make dc-levels` | 05:29 to 05:51 UTC |
+| doc/supply_blocks.rst | `make supply-blocks` | 05:51 to 05:52 UTC |
+| doc/waveform.png | `make curves` | 05:52 to 05:58 UTC |
+| doc/crossings.rst | `make crossings` | 07:11 to 07:19 UTC |
+| doc/settling.rst | `make settling` | 07:11 to 07:41 UTC |
+| doc/noise.rst | `make noise` | 07:11 to 07:12 UTC |
+| doc/sweep_linearity.rst, .png | `make sweep-linearity` | 07:12 to 07:14 UTC, rst text again at 07:43 UTC |
+| doc/sweep_cp.rst, .png | `make sweep-cp` | 07:14 to 07:16 UTC |
+
+With the corrected Cint start, the 300 us runs of make long hold the
+amplitude at 50 us within 0.003% of that at 300 us at every corner, and
+the plate mean at 9.4 to 11.7 mV above VMID.
 
 The 10 to 5 pF step of Cp was run once on the ss_cold mismatch sample
 farthest from VMID (seed 5, plate mean 77.9 mV among the offset samples of
-that CI run), from the CI run's cpstep deck with that sample's model header
-(tools/reseed.tcl, as make cpstep-worst does; ngspice and tools/cpstep.tcl,
-03:53 to 04:00 UTC on 2026-12-25). The amplitude recovers within 1% in
-25 us after the step up and after the step down (100 us allowed), with no
-overshoot, to 118.34 and 118.56 mV.
+the CI run of 996e591), from that run's cpstep deck with the sample's
+model header (tools/reseed.tcl, as make cpstep-worst does; ngspice and
+tools/cpstep.tcl, 03:53 to 04:00 UTC on 2026-12-25). Its circuits are
+those of 815762a; its options lacked noopiter, which changes only how the
+operating point is searched (doc/failures.rst, section 7.4). The amplitude
+recovers within 1% in 25 us after the step up and after the step down
+(100 us allowed), with no overshoot, to 118.34 and 118.56 mV.
 
 doc/failures.rst lists the failures met on the way.
 
