@@ -474,12 +474,20 @@ scratch runs unless a project bench is named.
    the PHD switching as in 7.1 (2026-12-25). In both, the first invalid
    operation that was not discarded is a square root inside the compiled
    PSP model of the kit (psp103.osdi), of 1 - x with x above 1 by 7e-10 to
-   1.7e-6; every device current reads NaN from the next iteration on. The
-   kit's model source has one such root in its junction model, the SRH
-   term of JUNCAP2, sqrt(1 - 2 psistar / (vbi - vjsrh)), where vjsrh is a
-   smooth limit of the junction voltage. The limit keeps the argument
-   positive only up to rounding, which a junction driven far into forward
-   bias exceeds. Before the first such root the runs raised only invalid
+   1.7e-6; every device current reads NaN from the next iteration on. In
+   the power-up stall the first four such roots fell in four transistors of
+   three blocks (one of the extracted output core, VCII1's Y-to-X mirror
+   and both devices of the clock buffer's PHD inverter, named from the
+   instance handle that the library found on the stack at each trap), so
+   the iterate was off across the readout, not at one node. Of the square
+   roots of 1 minus a term in the kit's model source, only one can reach
+   zero, the SRH term of JUNCAP2, sqrt(1 - 2 psistar / (vbi - vjsrh)),
+   where vjsrh is a smooth limit of the junction voltage; the two in the
+   surface-potential code stay at or above 2/3 for any argument, and the
+   one in the NQS code belongs to a model that these devices do not use. The limit keeps the argument positive
+   only up to rounding, which a junction driven far into forward bias
+   exceeds. That the trapping instruction is this root is read from the
+   source, not from a map of the compiled code. Before the first such root the runs raised only invalid
    logarithms whose results a following max() discards. The iterate's
    node voltages were not read, so that the bias comes from a Newton
    iterate of the failing step, not from any accepted point, is an
