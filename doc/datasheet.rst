@@ -267,22 +267,22 @@ the CI run of section 4 are given below.
 ======================================  =======  =======  =======
 Figure                                  tt       ss_cold  ff_hot
 ======================================  =======  =======  =======
-Amplitude, transistors (mV)             60.10    65.25    55.51
-Amplitude, model (mV)                   60.16    65.33    55.58
+Amplitude, transistors (mV)             60.06    65.22    55.47
+Amplitude, model (mV)                   60.25    65.44    55.65
 2·Rg·Iref·x of the corner (mV)          60.20    65.39    55.67
-Model against transistors (%)           +0.101   +0.128   +0.124
-Model linearity, x = -0.9 to 0.9 (%FS)  0.0036   0.0089   0.0060
-Model gain error at Cp = 20 pF (%)      -0.024   -0.054   -0.264
+Model against transistors (%)           +0.311   +0.344   +0.330
+Model linearity, x = -0.9 to 0.9 (%FS)  0.0117   0.0050   0.0051
+Model gain error at Cp = 20 pF (%)      +0.090   +0.075   -0.095
 rg (kOhm)                               12.103   13.162   11.168
-kref                                    1.0030   1.0028   1.0042
+kref                                    1.0030   1.0027   1.0041
 beta_a                                  1.00010  1.00005  1.00017
-alpha                                   0.9989   0.9990   0.9986
-tau_int (us)                            4.622    5.392    4.038
-a0                                      1726     1905     514
-icorr_max (uA)                          16.53    16.03    16.78
+alpha                                   0.9990   0.9991   0.9988
+tau_int (us)                            4.633    5.405    4.048
+a0                                      1750     1911     526
+icorr_max (uA)                          16.49    15.98    16.74
 t_ref (ns)                              30.3     25.5     39.2
 t_exc (ns)                              2.8      2.7      3.1
-t_x (ns)                                34.6     29.7     43.1
+t_x (ns)                                34.7     29.8     43.2
 ======================================  =======  =======  =======
 
 The long sweeps on the model, ``make sweep-linearity`` (39 points of x from
