@@ -44,7 +44,10 @@ signoff/outcore.toml SIGNOFF PASS (lock, lvs, pex, spec, drc and faults).
 The commit that adds this table changes only documentation, records, the
 text of the speed row of signoff/pending and one sentence that
 tools/sweeps.tcl writes into the linearity sweep record (its "|x|" read as
-an rst substitution); tcltest passes 300 of 300 on it.
+an rst substitution); tcltest passes 300 of 300 on it. A second
+clean-clone CI run, of commit 4ea386e (08:19 UTC, the same way), printed
+the same table for both configurations, both SIGNOFF PASS, in 3521 s; the
+commits after it change only the datasheet and this README.
 
 The source column says what was simulated: readout is the whole readout
 with the extracted output core and every other block on its schematic with
