@@ -160,9 +160,11 @@ fourth review.
 27   CI took 2033 s on a clean clone, half of it in the 60       CI time          The edge stall was traced to a NaN from the junction term of  not covered: make check took 3312 s of the clean-clone CI
      offset samples, each linearity deck about 650 s                              the kit's PSP model at a Newton iterate across the PHD        run of 815762a, against the 25 minutes aimed at (README);
                                                                                   switching, from which ngspice retries (failure log 7.1,       the speed row of signoff/pending holds the 100 us cost and
-                                                                                  7.2); trtol 7 and a looser chgtol stalled in power-up runs,   eight attempts
+                                                                                  7.2); trtol 7 and a looser chgtol stalled in power-up runs,   ten attempts
                                                                                   so the step control is unchanged; the operating point skips
-                                                                                  its failing direct iterations (7.4)
+                                                                                  its failing direct iterations (7.4); scratch runs place the
+                                                                                  hazard at XREF steered from the detected PHD, and looser
+                                                                                  tolerances stall out of order (failure log 7.5, 7.6)
 28   The README's results came from a run that ended SIGNOFF     records          Every record run again on the circuits of this build, and     covered: README and datasheet tables from the clean-clone
      FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    CI run of 815762a; make long, dc-levels, supply-blocks,
      circuits changed since                                                       commit that lands                                             curves, crossings, settling, noise, sweep-linearity and

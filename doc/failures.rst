@@ -536,3 +536,121 @@ scratch runs unless a project bench is named.
    the nodes printed), and the operating point takes 932 and 1001 fewer
    iterations. The speed bench's operating point fell from 2901 to 1948
    iterations (rusage, signoff sim, 2026-12-25).
+
+7.5 Looser tolerances and other integration settings, measured again
+   20 us of the readout at tt from the bench start (x = 0.9, Cp = 10 pF,
+   extracted core) under each setting below, with ngspice's rusage, on
+   decks written from the amplitude deck of the clean-clone CI run of
+   4ea386e (the circuits of the tree) in a scratch folder, six runs
+   sharing the machine at a time, so the times hold to about 10%
+   (2026-12-25, 11:00 to 12:10 UTC). Every setting is added to the kept
+   options.
+
+   =================================  ========  ========  ==========  ==============
+   Setting                            Accepted  Rejected  Iterations  Transient (s)
+   =================================  ========  ========  ==========  ==============
+   as kept (trtol = 1)                3175      1169      13837       45.0 to 46.0
+   maxord = 3                         3175      1169      13837       47.1
+   method = trap                      2343      860       10630       46.3
+   trtol = 3                          2243      811       10174       42.5
+   chgtol = 1e-13                     1737      597       8127        32.3
+   chgtol = 2e-13                     1443      497       7068        29.5
+   chgtol = 3e-13                     1314      458       6870        23.9
+   chgtol = 3e-13 with klu            1314      458       6863        21.0
+   chgtol = 4e-13                     1227      385       6885        26.4
+   chgtol = 1e-13, trtol = 3          1272      437       6854        21.4
+   =================================  ========  ========  ==========  ==============
+
+   The amplitude at 20 us stayed within 108.135 to 108.143 mV in every
+   completed run (108.138 mV as kept). chgtol = 5e-13 stopped with
+   'timestep too small' at exc at 2.528 us, and chgtol = 1e-13 with
+   trtol = 5 or 7 at 25.5 and 25.4 ns. The power-up run (10 us ramp,
+   Cp = 0, 20 us) at tt, ss_cold and ff_hot:
+
+   =================================  ================  ================  ================
+   Setting                            tt                ss_cold           ff_hot
+   =================================  ================  ================  ================
+   chgtol = 2e-13                     ran               ran               stall, 5.083 us
+   chgtol = 3e-13                     ran               ran               ran
+   chgtol = 4e-13                     stall, 3.82 us    stall, 15.02 us   ran
+   chgtol = 5e-13                     stall, 3.80 us    stall, 7.54 us    stall, 5.09 us
+   chgtol = 1e-13, trtol = 3          stall, 15.03 us   stall, 4.17 us    ran
+   =================================  ================  ================  ================
+
+   Whether a run stalls does not follow the tolerance in order (2e-13
+   stalls where 3e-13 runs), so no setting of this kind can be shown safe
+   for every run of CI and the records, and each is a looser tolerance,
+   which architecture section 11 rules out as the way to the cost aim.
+   maxord does not change ngspice's gear method here, the trapezoidal
+   method takes fewer points at no less time, and KLU takes the same
+   points in 12% less time but had lost an ss_cold sample's operating
+   point before (signoff/pending, attempt 2) and was not run over the
+   samples again. None was kept.
+
+7.6 The stall sits at the reversal of the reference current at node A
+   Scratch copies of the same decks, each with one part of the clock
+   path replaced, run in two ways that stall as the circuit stands: the
+   settled start at tt with ngspice's default reltol and trtol (10 us),
+   and the power-up run at tt with trtol = 7 and reltol = 1e-4 (20 us)
+   (2026-12-25, 12:15 to 12:45 UTC). "Ideal" means pulse sources with
+   1 ns edges, PH and PHB 6 ns and PHD and PHDB 30 ns after each clock
+   edge, whose corners are breakpoints of the step control.
+
+   ==============================================  =================  =================
+   Variant                                         settled, default   power-up, trtol 7
+   ==============================================  =================  =================
+   as in the tree                                  stall, 19.0 ns     stall, 1.86 us
+   PH and PHB ideal, PHD path as drawn             stall, 2.529 us    ran
+   PHD and PHDB ideal, PH path as drawn            ran                ran
+   no cross-coupled keepers (XMC, XMF)             stall, 2.529 us    ran
+   1 pF on PHD and on PHDB                         stall, 19.0 ns     not run
+   XREF alone steered by ideal PHD and PHDB        ran                ran
+   ==============================================  =================  =================
+
+   At ss_cold and ff_hot, the circuit as in the tree stalled in the settled
+   run at 20.0 and 30.6 ns after the first edge (its power-up runs with
+   trtol = 7 ran there), and the variant with XREF alone on ideal phases
+   ran both ways at both corners, the settled runs with 400 and 445
+   accepted points in 10 us (13:10 UTC).
+
+   In the stalling settled run the last accepted point lies 18.99 ns after
+   the first edge, reached by a step of 6.2 ns while the replica output rx
+   was falling (1.526 V there). A next step of up to twice that reaches the
+   PHD crossing, 31.3 ns after the rising edge at 5 us in a 5.2 us run of
+   the same deck with trtol = 1 and every node saved, so it takes the
+   detector's flip and PHD's swing into XREF in one step; that the failed
+   step was this long is inferred from ngspice's step growth, not read.
+   With the whole clock buffer as drawn and only XREF's steering gates
+   driven from breakpoint-marked phases, no run stalled, so the hazard lies
+   in XREF driven from the detected phases at a moment that no source
+   marks, reached with a long step, and not in the detector or its
+   inverters switching alone. XREF there reverses the reference current at
+   node A, and its steering gates couple PHD's swing into node A and into
+   its own source nodes; with 1 pF on PHD and PHDB, which slows PHD, the
+   last accepted point stayed at 18.99 ns, and which of the two leads the
+   Newton iterate astray was not told apart. The keepers and the PH path
+   only moved the stall to another edge.
+
+   What the step control would give with the hazard gone, from 20 us of
+   the settled readout at tt as in 7.5:
+
+   =================================================  ========  ==========  =========
+   Clock path and options                             Accepted  Transient   User time
+   =================================================  ========  ==========  =========
+   as in the tree, trtol = 1                          3175      46.0 s      57.2 s
+   PHD and PHDB ideal, trtol = 1                      3090      50.3 s      62.5 s
+   PHD and PHDB ideal, trtol = 7                      1681      28.0 s      41.9 s
+   whole clock buffer ideal, trtol = 1                2054      24.1 s      33.0 s
+   whole clock buffer ideal, trtol = 7                1211      12.0 s      20.3 s
+   =================================================  ========  ==========  =========
+
+   The user times include an operating point of about 9 s. If a PHD path
+   that does not stall let trtol = 7 (reltol = 1e-4) run every bench,
+   scaling the 3521 s of the CI run of 4ea386e by 41.9 / 57.2 would give
+   about 43 minutes.
+   Only the cost of a clock buffer with neither the hazard nor its 61
+   devices (20.3 / 57.2, about 21 minutes) comes under the 25 minutes
+   aimed at. Not tried: an XREF whose steering neither reverses the
+   current nor couples into node A faster than the step control follows,
+   without moving the detected crossing; fewer devices in the clock
+   buffer's replica.

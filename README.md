@@ -100,7 +100,13 @@ analysis, of which 8.7 s is the operating point, 15,745 accepted and 6,006
 rejected time points. The aim is 60 s. The step control stays tight because
 a step across the PHD switching ends in a NaN from the transistor model's
 junction term (doc/failures.rst, sections 7.1 to 7.4), and signoff/pending
-carries the cost with eight attempts. The supply current at tt is 0.538 mA
+carries the cost with ten attempts. Looser charge and truncation
+tolerances stall in runs that do not follow the tolerance in order
+(section 7.5). Scratch runs with parts of the clock path replaced by ideal
+phases place the hazard at XREF steered from the detected PHD at a moment
+that no source marks; with it gone, trtol = 7 would scale CI to about 43
+minutes, and only a clock buffer of no cost to about 21 (section 7.6).
+The supply current at tt is 0.538 mA
 against the 0.5 mA aimed at.
 
 The records below were made with make on the circuits, benches and
