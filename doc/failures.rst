@@ -543,7 +543,7 @@ scratch runs unless a project bench is named.
    decks written from the amplitude deck of the clean-clone CI run of
    4ea386e (the circuits of the tree) in a scratch folder, six runs
    sharing the machine at a time, so the times hold to about 10%
-   (2026-12-25, 11:00 to 12:10 UTC). Every setting is added to the kept
+   (2026-12-25, 10:32 to 10:39 UTC). Every setting is added to the kept
    options.
 
    =================================  ========  ========  ==========  ==============
@@ -592,7 +592,7 @@ scratch runs unless a project bench is named.
    path replaced, run in two ways that stall as the circuit stands: the
    settled start at tt with ngspice's default reltol and trtol (10 us),
    and the power-up run at tt with trtol = 7 and reltol = 1e-4 (20 us)
-   (2026-12-25, 12:15 to 12:45 UTC). "Ideal" means pulse sources with
+   (2026-12-25, 10:40 to 10:48 UTC). "Ideal" means pulse sources with
    1 ns edges, PH and PHB 6 ns and PHD and PHDB 30 ns after each clock
    edge, whose corners are breakpoints of the step control.
 
@@ -611,7 +611,7 @@ scratch runs unless a project bench is named.
    run at 20.0 and 30.6 ns after the first edge (its power-up runs with
    trtol = 7 ran there), and the variant with XREF alone on ideal phases
    ran both ways at both corners, the settled runs with 400 and 445
-   accepted points in 10 us (13:10 UTC).
+   accepted points in 10 us (10:50 UTC).
 
    In the stalling settled run the last accepted point lies 18.99 ns after
    the first edge, reached by a step of 6.2 ns while the replica output rx
