@@ -626,10 +626,10 @@ scratch runs unless a project bench is named.
    marks, reached with a long step, and not in the detector or its
    inverters switching alone. XREF there reverses the reference current at
    node A, and its steering gates couple PHD's swing into node A and into
-   its own source nodes; with 1 pF on PHD and PHDB, which slows PHD, the
-   last accepted point stayed at 18.99 ns, and which of the two leads the
-   Newton iterate astray was not told apart. The keepers and the PH path
-   only moved the stall to another edge.
+   its own steering nodes; with 1 pF on PHD and PHDB, which slows PHD, the
+   last accepted point stayed at 18.99 ns. The variants of the next
+   paragraph tell the reversal by XREF's transistors from their gate drive.
+   The keepers and the PH path only moved the stall to another edge.
 
    Four more variants at tt (settled start, ngspice's default tolerances,
    10 us, 10:51 to 10:56 UTC): XREF replaced by a behavioural current of 10
