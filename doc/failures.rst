@@ -631,8 +631,8 @@ scratch runs unless a project bench is named.
    paragraph tell the reversal by XREF's transistors from their gate drive.
    The keepers and the PH path only moved the stall to another edge.
 
-   Four more variants at tt (settled start, ngspice's default tolerances,
-   10 us, 10:51 to 10:56 UTC): XREF replaced by a behavioural current of 10
+   Five more variants at tt (settled start, ngspice's default tolerances,
+   10 us, 10:51 to 11:00 UTC): XREF replaced by a behavioural current of 10
    uA times tanh((PHD - PHDB) / 0.3 V), driven from the PHD as drawn, ran
    with 333 accepted points; XREF's transistors driven through a
    behavioural swing of 0.4 or 1.0 V about VDD/2 that follows PHD stalled
@@ -647,9 +647,15 @@ scratch runs unless a project bench is named.
    transistor each time (the PHD keeper XMF2P at tt, the replica mirror's
    XMAP in the power-up run, VCII1's XMNX at ss_cold, a device of the
    output core at ff_hot), so the failed iterate is off across the readout,
-   as in 7.2. The hazard is XREF's transistors switching within one long
-   step, not the abruptness of their gate drive, and no capacitor on their
-   steering nodes that leaves the amplitude alone conditions the step.
+   as in 7.2. XREF's gates driven from PHD and PHDB through RC sections of
+   20 and 60 ns ran past the first edges and stalled at 7.529 us, 29 ns
+   after an edge, where PHD flips and XREF's slowed gates have not yet
+   moved. The hazard of the first edges is XREF's transistors switching
+   within one long step, not the abruptness of their gate drive; no
+   capacitor on their steering nodes that leaves the amplitude alone
+   conditions the step; and with XREF slowed, the flip of PHD itself stalls
+   at a later edge, so the default tolerances meet more than one such
+   moment.
 
    What the step control would give with the hazard gone, from 20 us of
    the settled readout at tt as in 7.5:
