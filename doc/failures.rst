@@ -649,13 +649,12 @@ scratch runs unless a project bench is named.
    output core at ff_hot), so the failed iterate is off across the readout,
    as in 7.2. XREF's gates driven from PHD and PHDB through RC sections of
    20 and 60 ns ran past the first edges and stalled at 7.529 us, 29 ns
-   after an edge, where PHD flips and XREF's slowed gates have not yet
-   moved. The hazard of the first edges is XREF's transistors switching
+   after an edge, at the PHD flip, while XREF's slowed gates had moved
+   little. The hazard of the first edges is XREF's transistors switching
    within one long step, not the abruptness of their gate drive; no
    capacitor on their steering nodes that leaves the amplitude alone
-   conditions the step; and with XREF slowed, the flip of PHD itself stalls
-   at a later edge, so the default tolerances meet more than one such
-   moment.
+   conditions the step; and with XREF slowed a later edge still stalled at
+   the PHD flip, so the default tolerances meet more than one such moment.
 
    What the step control would give with the hazard gone, from 20 us of
    the settled readout at tt as in 7.5:
