@@ -643,20 +643,20 @@ scratch runs unless a project bench is named.
    moved the amplitude to 106.03 mV at tt (trtol = 7) and 96.98 mV at
    ff_hot (default tolerances), against 108.14 mV at tt as kept: ns swings
    1.1 V between the device that conducts in each half, so a capacitor
-   there trades about 1.1 pC (1 pF times 1.1 V) with node A at each edge.
-   Preloaded FP traps (7.2) on four stalling decks found the first invalid
-   square root in a different transistor each time (the PHD keeper XMF2P in
-   the settled run at tt, the replica mirror's XMAP in the power-up run,
-   VCII1's XMNX at ss_cold, a device of the output core at ff_hot), so the
-   failed iterate is off across the readout, as in 7.2. XREF's gates driven
-   from PHD and PHDB through RC sections of 20 and 60 ns ran past the first
-   edges and stalled at 7.529 us, 29 ns after an edge, at the PHD flip,
-   while XREF's slowed gates had moved little. The hazard of the first
-   edges is XREF's transistors switching within one long step, not the
-   abruptness of their gate drive; no capacitor on their steering nodes
-   that leaves the amplitude alone conditions the step; and with XREF
-   slowed a later edge still stalled at the PHD flip, so the default
-   tolerances meet more than one such moment.
+   there passes about 1.1 pC (1 pF times 1.1 V) to node A each time XMKO
+   takes the sink over. Preloaded FP traps (7.2) on four stalling decks
+   found the first invalid square root in a different transistor each time
+   (the PHD keeper XMF2P in the settled run at tt, the replica mirror's
+   XMAP in the power-up run, VCII1's XMNX at ss_cold, a device of the
+   output core at ff_hot), so the failed iterate is off across the readout,
+   as in 7.2. XREF's gates driven from PHD and PHDB through RC sections of
+   20 and 60 ns ran past the first edges and stalled at 7.529 us, 29 ns
+   after an edge, at the PHD flip, while XREF's slowed gates had moved
+   little. The hazard of the first edges is XREF's transistors switching
+   within one long step, not the abruptness of their gate drive; no
+   capacitor on their steering nodes that leaves the amplitude alone
+   conditions the step; and with XREF slowed a later edge still stalled at
+   the PHD flip, so the default tolerances meet more than one such moment.
 
    What the step control would give with the hazard gone, from 20 us of
    the settled readout at tt as in 7.5:
