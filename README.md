@@ -103,9 +103,11 @@ junction term (doc/failures.rst, sections 7.1 to 7.4), and signoff/pending
 carries the cost with ten attempts. Looser charge and truncation
 tolerances stall in runs that do not follow the tolerance in order
 (section 7.5). Scratch runs with parts of the clock path replaced by ideal
-phases place the hazard at XREF steered from the detected PHD at a moment
-that no source marks; with it gone, trtol = 7 would scale CI to about 43
-minutes, and only a clock buffer of no cost to about 21 (section 7.6).
+phases place the first hazard at XREF's transistors switching at the
+detected PHD, at a moment that no source marks, and a later PHD flip
+stalls once XREF is slowed; with PHD from ideal phases, trtol = 7 would
+scale CI to about 43 minutes, and only a clock buffer of no cost to about
+21 (section 7.6).
 The supply current at tt is 0.538 mA
 against the 0.5 mA aimed at.
 
