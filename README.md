@@ -46,8 +46,12 @@ text of the speed row of signoff/pending and one sentence that
 tools/sweeps.tcl writes into the linearity sweep record (its "|x|" read as
 an rst substitution); tcltest passes 300 of 300 on it. A second
 clean-clone CI run, of commit 4ea386e (08:19 UTC, the same way), printed
-the same table for both configurations, both SIGNOFF PASS, in 3521 s; the
-commits after it change only the datasheet and this README.
+the same table for both configurations, both SIGNOFF PASS, in 3521 s. A
+third, of commit 2f2a72e (10:59 UTC, the same way), printed the same tables
+again, both SIGNOFF PASS, tcltest 300 of 300, in 4042 s (spec 3707 s,
+faults 286 s); the commits between 4ea386e and 2f2a72e change only
+documentation and the text of the speed row of signoff/pending, and the
+commit after it only this paragraph and that row.
 
 The source column says what was simulated: readout is the whole readout
 with the extracted output core and every other block on its schematic with
