@@ -615,21 +615,22 @@ scratch runs unless a project bench is named.
 
    In the stalling settled run the last accepted point lies 18.99 ns after
    the first edge, reached by a step of 6.2 ns while the replica output rx
-   was falling (1.526 V there). A next step of up to twice that reaches the
-   PHD crossing, 31.3 ns after the rising edge at 5 us in a 5.2 us run of
-   the same deck with trtol = 1 and every node saved, so it takes the
-   detector's flip and PHD's swing into XREF in one step; that the failed
-   step was this long is inferred from ngspice's step growth, not read.
-   With the whole clock buffer as drawn and only XREF's steering gates
-   driven from breakpoint-marked phases, no run stalled, so the hazard lies
-   in XREF driven from the detected phases at a moment that no source
-   marks, reached with a long step, and not in the detector or its
-   inverters switching alone. XREF there reverses the reference current at
-   node A, and its steering gates couple PHD's swing into node A and into
-   its own steering nodes; with 1 pF on PHD and PHDB, which slows PHD, the
-   last accepted point stayed at 18.99 ns. The variants of the next
-   paragraph tell the reversal by XREF's transistors from their gate drive.
-   The keepers and the PH path only moved the stall to another edge.
+   was falling (1.526 V there). The failed step ran to 31.04 ns (the time
+   that ngspice handed the transistor model at the first invalid root, read
+   with the preloaded traps below), past the PHD crossing, which lies 31.3
+   ns after the rising edge at 5 us in a 5.2 us run of the same deck with
+   trtol = 1 and every node saved, so it takes the detector's flip and
+   PHD's swing into XREF in one step. With the whole clock buffer as drawn
+   and only XREF's steering gates driven from breakpoint-marked phases, no
+   run stalled, so the hazard lies in XREF driven from the detected phases
+   at a moment that no source marks, reached with a long step, and not in
+   the detector or its inverters switching alone. XREF there reverses the
+   reference current at node A, and its steering gates couple PHD's swing
+   into node A and into its own steering nodes; with 1 pF on PHD and PHDB,
+   which slows PHD, the last accepted point stayed at 18.99 ns. The
+   variants of the next paragraph tell the reversal by XREF's transistors
+   from their gate drive. The keepers and the PH path only moved the stall
+   to another edge.
 
    Five more variants at tt (settled start, ngspice's default tolerances,
    10 us, 10:51 to 11:00 UTC): XREF replaced by a behavioural current of 10
@@ -657,6 +658,21 @@ scratch runs unless a project bench is named.
    capacitor on their steering nodes that leaves the amplitude alone
    conditions the step; and with XREF slowed a later edge still stalled at
    the PHD flip, so the default tolerances meet more than one such moment.
+
+   A second preloaded library (scratch, not part of the project) wrapped
+   the compiled PSP model's evaluation and, at the first invalid square
+   root of the stalling settled run at tt, printed the Newton iterate that
+   ngspice had handed the model (12:09 UTC): node voltages of -280 V at
+   exc, 51 kV at NB, -17.9 kV at I10, 285 kV at PHD and the like across the
+   readout. The Newton iteration of that step had diverged over the whole
+   circuit before any root failed. The kit's PSP103 Verilog-A source holds
+   no $limit call, and its compiled model exports no table of limiting
+   functions, so ngspice has no junction or channel limiting for these
+   transistors and nothing bounds an iterate once a step spans a large-
+   signal event. That is the cause of every stall in this section and in
+   7.1 to 7.3; it lies in the kit's model, which the project uses as
+   installed, and the circuit can only keep the steps short across such
+   events.
 
    What the step control would give with the hazard gone, from 20 us of
    the settled readout at tt as in 7.5:
