@@ -669,10 +669,11 @@ scratch runs unless a project bench is named.
    no $limit call, and its compiled model exports no table of limiting
    functions, so ngspice has no junction or channel limiting for these
    transistors and nothing bounds an iterate once a step spans a large-
-   signal event. That is the cause of every stall in this section and in
-   7.1 to 7.3; it lies in the kit's model, which the project uses as
-   installed, and the circuit can only keep the steps short across such
-   events.
+   signal event. That is the mechanism of the stall dumped here, and the
+   first invalid roots of the other stalls traced (7.2 and above) fell
+   across the readout in the same way. It lies in the kit's model, which
+   the project uses as installed, so the circuit and the benches can only
+   keep the steps short across such events.
 
    What the step control would give with the hazard gone, from 20 us of
    the settled readout at tt as in 7.5:
