@@ -111,7 +111,9 @@ phases place the first hazard at XREF's transistors switching at the
 detected PHD, at a moment that no source marks, and a later PHD flip
 stalls once XREF is slowed; with PHD from ideal phases, trtol = 7 would
 scale CI to about 43 minutes, and only a clock buffer of no cost to about
-21 (section 7.6).
+21 (section 7.6). The Newton iterate of a failing step diverges across the
+whole readout before the first invalid root, and the kit's PSP103 model has
+no limiting that ngspice could apply (section 7.6).
 The supply current at tt is 0.538 mA
 against the 0.5 mA aimed at.
 
