@@ -50,8 +50,8 @@ the same table for both configurations, both SIGNOFF PASS, in 3521 s. A
 third, of commit 2f2a72e (10:59 UTC, the same way), printed the same tables
 again, both SIGNOFF PASS, tcltest 300 of 300, in 4042 s (spec 3707 s,
 faults 286 s); the commits between 4ea386e and 2f2a72e change only
-documentation and the text of the speed row of signoff/pending, and the
-commit after it only this paragraph and that row.
+documentation and the text of the speed row of signoff/pending, and so
+do the commits after it.
 
 The source column says what was simulated: readout is the whole readout
 with the extracted output core and every other block on its schematic with
