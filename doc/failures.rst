@@ -539,7 +539,8 @@ scratch runs unless a project bench is named.
 
 7.5 Looser tolerances and other integration settings, measured again
    20 us of the readout at tt from the bench start (x = 0.9, Cp = 10 pF,
-   extracted core) under each setting below, with ngspice's rusage, on
+   extracted output core, every other block on its schematic) under each
+   setting below, with ngspice's rusage, on
    decks written from the amplitude deck of the clean-clone CI run of
    4ea386e (the circuits of the tree) in a scratch folder, six runs
    sharing the machine at a time, so the times hold to about 10%
@@ -561,6 +562,8 @@ scratch runs unless a project bench is named.
    chgtol = 1e-13, trtol = 3          1272      437       6854        21.4
    =================================  ========  ========  ==========  ==============
 
+   The points of the first and the fifth row are those of the same two
+   settings in 7.3, run again here for their times beside the others.
    The amplitude at 20 us stayed within 108.135 to 108.143 mV in every
    completed run (108.138 mV as kept). chgtol = 5e-13 stopped with
    'timestep too small' at exc at 2.528 us, and chgtol = 1e-13 with
@@ -587,7 +590,7 @@ scratch runs unless a project bench is named.
    point before (signoff/pending, attempt 2) and was not run over the
    samples again. None was kept.
 
-7.6 The stall sits at the reversal of the reference current at node A
+7.6 The edge stall: XREF switching within one step, unlimited Newton
    Scratch copies of the same decks, each with one part of the clock
    path replaced, run in two ways that stall as the circuit stands: the
    settled start at tt with ngspice's default reltol and trtol (10 us),
@@ -676,7 +679,7 @@ scratch runs unless a project bench is named.
    keep the steps short across such events.
 
    What the step control would give with the hazard gone, from 20 us of
-   the settled readout at tt as in 7.5:
+   the settled readout at tt as in 7.5 (10:41 to 10:46 UTC):
 
    =================================================  ========  ==========  =========
    Clock path and options                             Accepted  Transient   User time
@@ -691,10 +694,7 @@ scratch runs unless a project bench is named.
    The user times include an operating point of about 9 s. If a PHD path
    that does not stall let trtol = 7 (reltol = 1e-4) run every bench,
    scaling the 3521 s of the CI run of 4ea386e by 41.9 / 57.2 would give
-   about 43 minutes.
-   Only the cost of a clock buffer with neither the hazard nor its 61
-   devices (20.3 / 57.2, about 21 minutes) comes under the 25 minutes
-   aimed at. Not tried: an XREF whose steering neither reverses the
-   current nor couples into node A faster than the step control follows,
-   without moving the detected crossing; fewer devices in the clock
-   buffer's replica.
+   about 43 minutes. Only the cost of a clock buffer with neither the
+   hazard nor its 61 devices (20.3 / 57.2, about 21 minutes) comes under
+   the 25 minutes aimed at. Not tried: fewer devices in the clock buffer's
+   replica.
