@@ -51,7 +51,10 @@ third, of commit 2f2a72e (10:59 UTC, the same way), printed the same tables
 again, both SIGNOFF PASS, tcltest 300 of 300, in 4042 s (spec 3707 s,
 faults 286 s); the commits between 4ea386e and 2f2a72e change only
 documentation and the text of the speed row of signoff/pending, and so
-do the commits after it.
+do the commits after it. A fourth, of commit 2c08b04 (12:11 UTC, the same
+way), printed the same tables, both SIGNOFF PASS, tcltest 300 of 300, in
+3600 s (spec 3254 s, faults 306 s); the commit after it changes only this
+paragraph.
 
 The source column says what was simulated: readout is the whole readout
 with the extracted output core and every other block on its schematic with
