@@ -294,13 +294,13 @@ sweep_linearity.rst and sweep_cp.rst with their figures at each corner.
 
 signoff/pending lists what is still open, and CI prints it.
 
-- A 100 us transient of the whole readout takes 226.6 s of one core at tt
-  (speed bench on an idle machine, 2026-12-25), against the 60 s that the
-  plan allows, and make check took 3312 s of the clean-clone CI run,
-  against the 25 minutes aimed at (README). The step control stays tight
-  because a step across the PHD switching ends in a NaN from the
-  transistor model's junction term; eight attempts are recorded with the
-  row.
+- A 100 us transient of the whole readout takes 159.1 s of one core at tt
+  (speed bench on an idle machine, 2026-12-25 14:05 UTC), against the 60 s
+  that the plan allows, and make check took 3312 s of the clean-clone CI
+  run of 815762a, against the 25 minutes aimed at (README). The step
+  control stays tight because a step across the PHD switching diverges in
+  the kit's transistor model, which has no limiting; eleven attempts are
+  recorded with the row.
 - The offset bench reads the plate mean over mismatch at 55 to 60 us,
   before it has settled. Two ss_cold samples run for 200 us settled 7 to
   8% below that reading, so the plate_mean_mismatch figure errs high.

@@ -160,11 +160,12 @@ fourth review.
 27   CI took 2033 s on a clean clone, half of it in the 60       CI time          The edge stall was traced to a NaN from the junction term of  not covered: make check took 3312 s of the clean-clone CI
      offset samples, each linearity deck about 650 s                              the kit's PSP model at a Newton iterate across the PHD        run of 815762a, against the 25 minutes aimed at (README);
                                                                                   switching, from which ngspice retries (failure log 7.1,       the speed row of signoff/pending holds the 100 us cost and
-                                                                                  7.2); trtol 7 and a looser chgtol stalled in power-up runs,   ten attempts
+                                                                                  7.2); trtol 7 and a looser chgtol stalled in power-up runs,   eleven attempts
                                                                                   so the step control is unchanged; the operating point skips
                                                                                   its failing direct iterations (7.4); scratch runs place the
                                                                                   hazard at XREF steered from the detected PHD, and looser
-                                                                                  tolerances stall out of order (failure log 7.5, 7.6)
+                                                                                  tolerances stall out of order (failure log 7.5, 7.6); no
+                                                                                  redrawn clock buffer at trtol 1 reaches the aim (7.7)
 28   The README's results came from a run that ended SIGNOFF     records          Every record run again on the circuits of this build, and     covered: README and datasheet tables from the clean-clone
      FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    CI run of 815762a; make long, dc-levels, supply-blocks,
      circuits changed since                                                       commit that lands                                             curves, crossings, settling, noise, sweep-linearity and
@@ -174,7 +175,7 @@ fourth review.
                                                                                   on rf a ratio of cap_cmim                                     benches/servoripple.sp against an ideal triangle
 30   Three poles near 45 kHz cannot be a passive ladder          breaks margin    One passive rppd section, matched NMOS followers on both      covered: servo_pm row at every corner (52.7 to 57.3
      (43 degrees rppd, 29 degrees rhigh at ss_cold)              or budget        sides, two more sections on the sense side                    degrees, signoff sim of the servo bench); the servo current's change
-31   The cost levers of the plan could not reach 60 s per        misses aim       Not fixed in this build. The speed bench gives the rusage     not covered: the 100 us cost (226.6 s of one core at tt)
+31   The cost levers of the plan could not reach 60 s per        misses aim       Not fixed in this build. The speed bench gives the rusage     not covered: the 100 us cost (159.1 s of one core at tt)
      100 us, because the accepted points set the cost                             figures; 92% of the accepted points lie within 125 ns of      stands in signoff/pending with its attempts
                                                                                   each switching (failure log 7.1, 7.3)
 32   The budgets had no margin (settling shares summed to        budget           Servo share 0.1% of the amplitude, 16 nA at Cp = 10 pF and    covered: settling row; servo current's change against

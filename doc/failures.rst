@@ -696,5 +696,66 @@ scratch runs unless a project bench is named.
    scaling the 3521 s of the CI run of 4ea386e by 41.9 / 57.2 would give
    about 43 minutes. Only the cost of a clock buffer with neither the
    hazard nor its 61 devices (20.3 / 57.2, about 21 minutes) comes under
-   the 25 minutes aimed at. Not tried: fewer devices in the clock buffer's
-   replica.
+   the 25 minutes aimed at. The replica and the other stages of the clock
+   buffer are weighed one by one at trtol = 1 in 7.7.
+
+7.7 Where the clock buffer's points go at trtol = 1
+   The speed bench's deck of a signoff sim run at tt (settled start,
+   x = 0.5, Cp = 10 pF, extracted core, the options of the tree with
+   trtol = 1), shortened to 20 us in a scratch folder, with parts of the
+   clock buffer removed and their outputs driven from pulse sources whose
+   2 ns edges cross mid-rail where the drawn buffer's outputs cross in the
+   run as in the tree (PH and PHB 2.5 ns, PHD and PHDB 28.9 ns after CLK
+   crosses). Counts are ngspice's rusage (2026-12-25, 14:08 to 14:16 UTC).
+   The iterations count every Newton iteration of the run, operating point
+   included; they follow the cost more closely than the times, which moved
+   by 18% between two runs of the same deck on this machine.
+
+   ======================================================  ========  ========  ==========
+   Clock buffer                                            Accepted  Rejected  Iterations
+   ======================================================  ========  ========  ==========
+   as in the tree                                          3149      1192      15761
+   PH path ideal (XMQ, XMA, XMB and XMC removed)           2887      988       14123
+   PHD output stages ideal (XMD, XME and XMF removed)      3037      1042      15057
+   no cross-coupled keepers (XMC and XMF removed)          3100      1146      15526
+   both output paths ideal                                 2778      820       13369
+   the same, without the detector (XMT and XRT)            2746      741       13004
+   the same, without the replica: input pair alone         2595      657       11715
+   whole buffer ideal                                      2039      376       8990
+   whole buffer ideal, trtol = 7                           1235      211       6207
+   ======================================================  ========  ========  ==========
+
+   The amplitude of the 20 us runs lay within 60.022 to 60.059 mV.
+   As in the tree, 1556 of the 3149 accepted points fall within 6 ns of the
+   start of each clock edge and 812 within 30 to 35 ns of it (the PHD flip);
+   with the whole buffer ideal, 600 and 576 remain there, taken by XEXC,
+   XREF, the integrator's steering and the loop's answer to them. The
+   input pair (XMI0, XMI1), switching on the fixture's 5 ns clock edge
+   through 200 Ohm, costs more than any other part of the buffer: 556
+   accepted points and 2725 iterations in 20 us, against 1638 iterations
+   for the PH path, 1654 for the detector and the replica together and
+   704 for the PHD output stages. A clock buffer cut to its input pair, with
+   every other stage free, still takes 11715 of the 15761 iterations
+   (74%). Scaled to the clean-clone CI runs of 815762a to 2c08b04 (3312 to
+   4042 s), that gives 41 to 50 minutes, so no redrawn clock buffer at
+   trtol = 1 reaches the 25 minutes aimed at, and the tolerances cannot
+   move while the kit's model stalls them (7.1 to 7.6). The ideal buffer
+   at trtol = 1 (8990 iterations, 14.5 s of analysis) is the cost of the
+   rest of the readout's switching at the kept tolerances.
+
+   The option newtrunc, which selects a voltage-based truncation estimate,
+   changed nothing: 1 us of the same deck took 377 accepted points and
+   3587 iterations with and without it, with no warning. ngspice chooses
+   that estimate when it is compiled (CKTtrunc reads the NEWTRUNC flag),
+   and the build here runs the charge-based one.
+
+   Where the time of one point goes, from perf over 4 us of the same deck
+   as in the tree: 40.8% in the PSP model's evaluation and 4.7% in its
+   Jacobian and right-hand-side loaders, about 10% in libm's pow, log and
+   exp, 1.1% in the r3_cmc resistor model, and the rest in ngspice (the
+   matrix, the step control and the loaders' bookkeeping). The simulated
+   readout holds 303 PSP transistors, 50 resistors of the kit and 23
+   cap_cmim. 117 of the transistors are the extracted core's, where each
+   drawn unit is a device of its own and 24 are dummies with all four
+   terminals on one rail; the clock buffer holds 61. The cost of a point
+   follows the transistor count, so the dummies are about 8% of it.

@@ -101,13 +101,14 @@ be 7 to 8% above the settled mean (doc/failures.rst, section 5.18).
 A 100 us transient of the whole readout from the bench start at tt, with
 the extracted core, is the speed bench (`signoff sim signoff/ancvcx.toml
 speed --corner tt`, which prints ngspice's rusage; no row uses it, so CI
-does not run it). On the circuits and options of 815762a it took 226.6 s of
-one core on an otherwise idle machine (07:07 UTC, 2026-12-25): 222.1 s of
-analysis, of which 8.7 s is the operating point, 15,745 accepted and 6,006
-rejected time points. The aim is 60 s. The step control stays tight because
+does not run it). On the circuits and options of the tree it took 159.1 s
+of one core on an otherwise idle machine (14:05 UTC, 2026-12-25): 156.0 s
+of analysis, 15,745 accepted and 6,006 rejected time points, the same
+points as a run at 07:07 UTC that took 226.6 s on the machine of that
+session. The aim is 60 s. The step control stays tight because
 a step across the PHD switching ends in a NaN from the transistor model's
 junction term (doc/failures.rst, sections 7.1 to 7.4), and signoff/pending
-carries the cost with ten attempts. Looser charge and truncation
+carries the cost with eleven attempts. Looser charge and truncation
 tolerances stall in runs that do not follow the tolerance in order
 (section 7.5). Scratch runs with parts of the clock path replaced by ideal
 phases place the first hazard at XREF's transistors switching at the
@@ -116,7 +117,11 @@ stalls once XREF is slowed; with PHD from ideal phases, trtol = 7 would
 scale CI to about 43 minutes, and only a clock buffer of no cost to about
 21 (section 7.6). The Newton iterate of a failing step diverges across the
 whole readout before the first invalid root, and the kit's PSP103 model has
-no limiting that ngspice could apply (section 7.6).
+no limiting that ngspice could apply (section 7.6). Weighed part by part at
+trtol = 1, a clock buffer cut to its input pair, with every other stage
+replaced by ideal phases, still takes 74% of the Newton iterations, so no
+redrawn buffer at the kept tolerances would bring CI under about 41
+minutes (section 7.7).
 The supply current at tt is 0.538 mA
 against the 0.5 mA aimed at.
 
