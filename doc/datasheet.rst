@@ -93,11 +93,13 @@ case).
 -----------------------------
 
 The characteristics below are the figures of the clean-clone CI run of
-commit 815762a (``bash .ci/run`` with an empty HOME on 8 cores,
-2026-12-25; make check took 3312 s, and both configurations ended SIGNOFF
-PASS). Each range gives the least and the greatest figure over the corners
-tt, ss_cold and ff_hot (offset and the plate mean over mismatch as mean
-+-3 sigma of 30 samples at tt and ss_cold; supply current at tt alone).
+commit 1d16bcc (``bash .ci/run`` with an empty HOME on 8 cores,
+2026-12-25 16:21 UTC; make check took 1692 s, and both configurations
+ended SIGNOFF PASS). The clean-clone runs of 815762a, 4ea386e, 2f2a72e
+and 2c08b04 printed the same figures. Each range gives the least and the
+greatest figure over the corners tt, ss_cold and ff_hot (offset and the
+plate mean over mismatch as mean +-3 sigma of 30 samples at tt and
+ss_cold; supply current at tt alone).
 The source column says what was simulated: readout is the whole readout
 with the extracted output core and every other block on its schematic with
 estimated wire loads, schematic is a block bench on schematics, ext core is
@@ -294,11 +296,12 @@ sweep_linearity.rst and sweep_cp.rst with their figures at each corner.
 
 signoff/pending lists what is still open, and CI prints it.
 
-- A 100 us transient of the whole readout takes 159.1 s of one core at tt
-  (speed bench on an idle machine, 2026-12-25 14:05 UTC), against the 60 s
-  that the plan allows, and make check took 3312 s of the clean-clone CI
-  run of 815762a, against the 25 minutes aimed at (README). The step
-  control stays tight because a step across the PHD switching diverges in
+- A 100 us transient of the whole readout takes 138.5 s of one core at tt
+  (speed bench on an idle machine, 2026-12-25 16:56 UTC), against the 60 s
+  that the plan allows, and make check took 1692 s of the clean-clone CI
+  run of 1d16bcc (3312 to 4042 s in the runs of 815762a to 2c08b04 on the
+  machines of earlier sessions), against the 25 minutes aimed at
+  (README). The step control stays tight because a step across the PHD switching diverges in
   the kit's transistor model, which has no limiting; eleven attempts are
   recorded with the row.
 - The offset bench reads the plate mean over mismatch at 55 to 60 us,

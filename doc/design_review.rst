@@ -157,27 +157,31 @@ fourth review.
      because the servo's current into EXC changed by 303 nA                       two more sections and a feedforward onto a reference          Cp = 10 pF; the servo current's change at three corners
      from 30% of the half to its end (92 nA at tt) through a                      section; pair of 1.28 to 1.41 uS (failure log 5.14)           and Cp = 0, 10 and 20 pF, at most 1.6 nA (make settling,
      2.2 to 2.6 uS pair                                                                                                                         doc/settling.rst)
-27   CI took 2033 s on a clean clone, half of it in the 60       CI time          The edge stall was traced to a NaN from the junction term of  not covered: make check took 3312 s of the clean-clone CI
-     offset samples, each linearity deck about 650 s                              the kit's PSP model at a Newton iterate across the PHD        run of 815762a, against the 25 minutes aimed at (README);
-                                                                                  switching, from which ngspice retries (failure log 7.1,       the speed row of signoff/pending holds the 100 us cost and
-                                                                                  7.2); trtol 7 and a looser chgtol stalled in power-up runs,   eleven attempts
-                                                                                  so the step control is unchanged; the operating point skips
+27   CI took 2033 s on a clean clone, half of it in the 60       CI time          The edge stall was traced to a NaN from the junction term of  not covered: make check took 1692 s of the clean-clone CI
+     offset samples, each linearity deck about 650 s                              the kit's PSP model at a Newton iterate across the PHD        run of 1d16bcc (3312 to 4042 s in the runs of earlier
+                                                                                  switching, from which ngspice retries (failure log 7.1,       sessions), against the 25 minutes aimed at (README); the
+                                                                                  7.2); trtol 7 and a looser chgtol stalled in power-up runs,   speed row of signoff/pending holds the 100 us cost and
+                                                                                  so the step control is unchanged; the operating point skips   eleven attempts
                                                                                   its failing direct iterations (7.4); scratch runs place the
                                                                                   hazard at XREF steered from the detected PHD, and looser
                                                                                   tolerances stall out of order (failure log 7.5, 7.6); no
-                                                                                  redrawn clock buffer at trtol 1 reaches the aim (7.7)
+                                                                                  redrawn clock buffer at trtol 1 reaches the aim on the CI
+                                                                                  times of the earlier sessions' machines, while on that of
+                                                                                  the run of 1d16bcc a buffer cut to its input pair scales to
+                                                                                  about 21 minutes (7.7)
 28   The README's results came from a run that ended SIGNOFF     records          Every record run again on the circuits of this build, and     covered: README and datasheet tables from the clean-clone
-     FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    CI run of 815762a; make long, dc-levels, supply-blocks,
-     circuits changed since                                                       commit that lands                                             curves, crossings, settling, noise, sweep-linearity and
-                                                                                                                                                sweep-cp on its circuits (README)
+     FAIL, and the crossings, noise and sweep records from       out of date      the results table taken from the clean-clone CI run of the    CI run of 1d16bcc (the same tables as that of 815762a);
+     circuits changed since                                                       commit that lands                                             make long, dc-levels, supply-blocks, curves, crossings,
+                                                                                                                                                settling, noise, sweep-linearity and sweep-cp on the
+                                                                                                                                                circuits of 815762a, unchanged since (README)
 29   The first filter resistor draws the triangle from EXC,      breaks budget    XCT onto a reference section of the first section's time      covered: the servo current's change at three corners
      about 100 nA within a half for 7 MOhm                                        constant, R1 and the degeneration both rppd, the share        (make settling, doc/settling.rst); servo ripple bench
                                                                                   on rf a ratio of cap_cmim                                     benches/servoripple.sp against an ideal triangle
 30   Three poles near 45 kHz cannot be a passive ladder          breaks margin    One passive rppd section, matched NMOS followers on both      covered: servo_pm row at every corner (52.7 to 57.3
      (43 degrees rppd, 29 degrees rhigh at ss_cold)              or budget        sides, two more sections on the sense side                    degrees, signoff sim of the servo bench); the servo current's change
-31   The cost levers of the plan could not reach 60 s per        misses aim       Not fixed in this build. The speed bench gives the rusage     not covered: the 100 us cost (159.1 s of one core at tt)
-     100 us, because the accepted points set the cost                             figures; 92% of the accepted points lie within 125 ns of      stands in signoff/pending with its attempts
-                                                                                  each switching (failure log 7.1, 7.3)
+31   The cost levers of the plan could not reach 60 s per        misses aim       Not fixed in this build. The speed bench gives the rusage     not covered: the 100 us cost (138.5 s of one core at tt,
+     100 us, because the accepted points set the cost                             figures; 92% of the accepted points lie within 125 ns of      speed bench of 16:56 UTC) stands in signoff/pending with
+                                                                                  each switching (failure log 7.1, 7.3)                         its attempts
 32   The budgets had no margin (settling shares summed to        budget           Servo share 0.1% of the amplitude, 16 nA at Cp = 10 pF and    covered: settling row; servo current's change against
      1.03%, coupling 0.82 at Cp = 0, 1.0 uS gives 112 mV)                         11 nA at Cp = 0; transconductance of 1.28 uS or more in the   its budget in doc/settling.rst; plate_mean_mismatch row
                                                                                   cold                                                          (README results, aim 100 mV)

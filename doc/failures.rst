@@ -696,8 +696,10 @@ scratch runs unless a project bench is named.
    scaling the 3521 s of the CI run of 4ea386e by 41.9 / 57.2 would give
    about 43 minutes. Only the cost of a clock buffer with neither the
    hazard nor its 61 devices (20.3 / 57.2, about 21 minutes) comes under
-   the 25 minutes aimed at. The replica and the other stages of the clock
-   buffer are weighed one by one at trtol = 1 in 7.7.
+   the 25 minutes aimed at. Scaling the 1692 s of the later clean-clone CI
+   run of 1d16bcc instead gives about 21 and 10 minutes (see the end of
+   7.7). The replica and the other stages of the clock buffer are
+   weighed one by one at trtol = 1 in 7.7.
 
 7.7 Where the clock buffer's points go at trtol = 1
    The speed bench's deck of a signoff sim run at tt (settled start,
@@ -737,11 +739,13 @@ scratch runs unless a project bench is named.
    704 for the PHD output stages. A clock buffer cut to its input pair, with
    every other stage free, still takes 11715 of the 15761 iterations
    (74%). Scaled to the clean-clone CI runs of 815762a to 2c08b04 (3312 to
-   4042 s), that gives 41 to 50 minutes, so no redrawn clock buffer at
-   trtol = 1 reaches the 25 minutes aimed at, and the tolerances cannot
-   move while the kit's model stalls them (7.1 to 7.6). The ideal buffer
-   at trtol = 1 (8990 iterations, 14.5 s of analysis) is the cost of the
-   rest of the readout's switching at the kept tolerances.
+   4042 s), that gives 41 to 50 minutes, so on those runs' machines no
+   redrawn clock buffer at trtol = 1 reaches the 25 minutes aimed at, and
+   the tolerances cannot move while the kit's model stalls them (7.1 to
+   7.6). The base of that scaling moved afterwards; see the end of this
+   section. The ideal buffer at trtol = 1 (8990 iterations, 14.5 s of
+   analysis) is the cost of the rest of the readout's switching at the
+   kept tolerances.
 
    The option newtrunc, which selects a voltage-based truncation estimate,
    changed nothing: 1 us of the same deck took 377 accepted points and
@@ -759,3 +763,23 @@ scratch runs unless a project bench is named.
    drawn unit is a device of its own and 24 are dummies with all four
    terminals on one rail; the clock buffer holds 61. The cost of a point
    follows the transistor count, so the dummies are about 8% of it.
+
+   The same make check took 1692 s in the clean-clone CI run of 1d16bcc
+   (2026-12-25, 16:21 UTC; spec 1496 s, faults 171 s), against 3312 to
+   4042 s in the runs of 815762a to 2c08b04, with the same circuits,
+   benches and options and the same tables. The speed bench on a clean
+   clone of 1d16bcc took 138.5 s of one core (16:56 UTC; 15,745 accepted
+   and 6,006 rejected points, as before) against 159.1 s at 14:05 UTC: the
+   one-core cost moved by 13% and the wall time by half, so that run's
+   machine gave more to 8 runs at once than the earlier ones. The run
+   folders of its spec group took about 10,770 s in all, 1347 s over 8
+   cores; their starts followed the order of the specification's rows, so
+   the three startup runs (421 to 470 s) began at 1024 s of the 1496 s.
+   Scaling its 1692 s by the shares of the table above gives about 25.3
+   minutes with the PH path ideal, 23.9 with both output paths ideal, 21.0
+   with the input pair alone and 16.1 with the whole buffer ideal, each at
+   trtol = 1. On that machine a clock buffer cheaper than the one in the
+   tree is not ruled out by the scaling, while on the earlier machines it
+   is. The scaling takes all of make check to follow the readout's
+   iterations, which the block benches and the faults' runs do not. No
+   cheaper clock buffer was drawn.

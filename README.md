@@ -33,28 +33,29 @@ future work. doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The table below is that of the clean-clone CI run of commit 815762a
-("Operating point without the failed direct Newton iterations"):
-`bash .ci/run` with an empty HOME on a fresh clone and 8 cores, started at
-06:05 UTC on 2026-12-25 with nothing else running. make check took 3312 s
-(the wall time that .ci/run prints), against the 25 minutes aimed at. The
-tcltest suite passed 300 of 300. signoff/ancvcx.toml ended SIGNOFF PASS
-(lock; spec 18 of 18 items in 2999 s; faults 2 of 2 in 272 s) and
+The table below is that of the clean-clone CI run of commit 1d16bcc
+(which adds section 7.7 of the failure log): `bash .ci/run` with an empty
+HOME on a fresh clone and 8 cores, started at 16:21 UTC on
+2026-12-25 with nothing else running. make check took 1692 s (the wall
+time that .ci/run prints), against the 25 minutes aimed at. The tcltest
+suite passed 300 of 300. signoff/ancvcx.toml ended SIGNOFF PASS (lock;
+spec 18 of 18 items in 1496 s; faults 2 of 2 in 171 s) and
 signoff/outcore.toml SIGNOFF PASS (lock, lvs, pex, spec, drc and faults).
-The commit that adds this table changes only documentation, records, the
-text of the speed row of signoff/pending and one sentence that
-tools/sweeps.tcl writes into the linearity sweep record (its "|x|" read as
-an rst substitution); tcltest passes 300 of 300 on it. A second
-clean-clone CI run, of commit 4ea386e (08:19 UTC, the same way), printed
-the same table for both configurations, both SIGNOFF PASS, in 3521 s. A
-third, of commit 2f2a72e (10:59 UTC, the same way), printed the same tables
-again, both SIGNOFF PASS, tcltest 300 of 300, in 4042 s (spec 3707 s,
-faults 286 s); the commits between 4ea386e and 2f2a72e change only
-documentation and the text of the speed row of signoff/pending, and so
-do the commits after it. A fourth, of commit 2c08b04 (12:11 UTC, the same
-way), printed the same tables, both SIGNOFF PASS, tcltest 300 of 300, in
-3600 s (spec 3254 s, faults 306 s); the commit after it changes only this
-paragraph.
+The commits after it change only documentation and the text of the speed
+row of signoff/pending. Four earlier clean-clone CI runs, the same way,
+printed the same tables, both configurations SIGNOFF PASS, tcltest 300 of
+300: of commit 815762a ("Operating point without the failed direct Newton
+iterations", 06:05 UTC) in 3312 s (spec 2999 s, faults 272 s), of 4ea386e
+(08:19 UTC) in 3521 s, of 2f2a72e (10:59 UTC) in 4042 s (spec 3707 s,
+faults 286 s) and of 2c08b04 (12:11 UTC) in 3600 s (spec 3254 s, faults
+306 s), each on the machine of its session. The commits from 815762a to
+1d16bcc change only documentation, records, the text of the speed row and
+one sentence that tools/sweeps.tcl writes into the linearity sweep record
+(its "|x|" read as an rst substitution). The same work took half the wall
+time in the run of 1d16bcc while the speed bench's one-core time moved
+only from 159.1 s (14:05 UTC) to 138.5 s (16:56 UTC), so most of the
+difference lies in how much each session's machine gave to 8 runs at once;
+why the earlier machines gave less was not found.
 
 The source column says what was simulated: readout is the whole readout
 with the extracted output core and every other block on its schematic with
@@ -101,11 +102,12 @@ be 7 to 8% above the settled mean (doc/failures.rst, section 5.18).
 A 100 us transient of the whole readout from the bench start at tt, with
 the extracted core, is the speed bench (`signoff sim signoff/ancvcx.toml
 speed --corner tt`, which prints ngspice's rusage; no row uses it, so CI
-does not run it). On the circuits and options of the tree it took 159.1 s
-of one core on an otherwise idle machine (14:05 UTC, 2026-12-25): 156.0 s
-of analysis, 15,745 accepted and 6,006 rejected time points, the same
-points as a run at 07:07 UTC that took 226.6 s on the machine of that
-session. The aim is 60 s. The step control stays tight because
+does not run it). On the circuits and options of the tree it took 138.5 s
+of one core on an otherwise idle machine (16:56 UTC, 2026-12-25, a clean
+clone of 1d16bcc): 134.7 s of analysis, 15,745 accepted and 6,006
+rejected time points, the same points as runs at 07:07 UTC and 14:05 UTC
+that took 226.6 s and 159.1 s on the machines of those sessions. The aim
+is 60 s. The step control stays tight because
 a step across the PHD switching ends in a NaN from the transistor model's
 junction term (doc/failures.rst, sections 7.1 to 7.4), and signoff/pending
 carries the cost with eleven attempts. Looser charge and truncation
@@ -115,13 +117,17 @@ phases place the first hazard at XREF's transistors switching at the
 detected PHD, at a moment that no source marks, and a later PHD flip
 stalls once XREF is slowed; with PHD from ideal phases, trtol = 7 would
 scale CI to about 43 minutes, and only a clock buffer of no cost to about
-21 (section 7.6). The Newton iterate of a failing step diverges across the
-whole readout before the first invalid root, and the kit's PSP103 model has
+21, scaling the 3521 s of the run of 4ea386e (about 21 and 10 minutes
+scaling the 1692 s of the run of 1d16bcc; section 7.6). The Newton
+iterate of a failing step diverges across the whole readout before the
+first invalid root, and the kit's PSP103 model has
 no limiting that ngspice could apply (section 7.6). Weighed part by part at
 trtol = 1, a clock buffer cut to its input pair, with every other stage
-replaced by ideal phases, still takes 74% of the Newton iterations, so no
-redrawn buffer at the kept tolerances would bring CI under about 41
-minutes (section 7.7).
+replaced by ideal phases, still takes 74% of the Newton iterations. Scaled
+by that share, make check would take 41 to 50 minutes on the CI times of
+the earlier sessions' machines, but about 21 minutes on the 1692 s of the
+run of 1d16bcc, so whether a redrawn buffer at the kept tolerances could
+reach the aim depends on the machine that the aim is read on (section 7.7).
 The supply current at tt is 0.538 mA
 against the 0.5 mA aimed at.
 
