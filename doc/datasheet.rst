@@ -301,9 +301,9 @@ signoff/pending lists what is still open, and CI prints it.
   that the plan allows, and make check took 1692 s of the clean-clone CI
   run of 1d16bcc (3312 to 4042 s in the runs of 815762a to 2c08b04 on the
   machines of earlier sessions), against the 25 minutes aimed at
-  (README). The step control stays tight because a step across the PHD switching diverges in
-  the kit's transistor model, which has no limiting; eleven attempts are
-  recorded with the row.
+  (README). The step control stays tight because a step across the PHD
+  switching diverges in the kit's transistor model, which has no
+  limiting; eleven attempts are recorded with the row.
 - The offset bench reads the plate mean over mismatch at 55 to 60 us,
   before it has settled. Two ss_cold samples run for 200 us settled 7 to
   8% below that reading, so the plate_mean_mismatch figure errs high.

@@ -104,32 +104,30 @@ the extracted core, is the speed bench (`signoff sim signoff/ancvcx.toml
 speed --corner tt`, which prints ngspice's rusage; no row uses it, so CI
 does not run it). On the circuits and options of the tree it took 138.5 s
 of one core on an otherwise idle machine (16:56 UTC, 2026-12-25, a clean
-clone of 1d16bcc): 134.7 s of analysis, 15,745 accepted and 6,006
-rejected time points, the same points as runs at 07:07 UTC and 14:05 UTC
-that took 226.6 s and 159.1 s on the machines of those sessions. The aim
-is 60 s. The step control stays tight because
-a step across the PHD switching ends in a NaN from the transistor model's
-junction term (doc/failures.rst, sections 7.1 to 7.4), and signoff/pending
-carries the cost with eleven attempts. Looser charge and truncation
-tolerances stall in runs that do not follow the tolerance in order
-(section 7.5). Scratch runs with parts of the clock path replaced by ideal
-phases place the first hazard at XREF's transistors switching at the
-detected PHD, at a moment that no source marks, and a later PHD flip
-stalls once XREF is slowed; with PHD from ideal phases, trtol = 7 would
-scale CI to about 43 minutes, and only a clock buffer of no cost to about
-21, scaling the 3521 s of the run of 4ea386e (about 21 and 10 minutes
-scaling the 1692 s of the run of 1d16bcc; section 7.6). The Newton
+clone of 1d16bcc): 134.7 s of analysis, 15,745 accepted and 6,006 rejected
+time points, the same points as runs at 07:07 UTC and 14:05 UTC that took
+226.6 s and 159.1 s on the machines of those sessions. The aim is 60 s. The
+step control stays tight because a step across the PHD switching ends in a
+NaN from the transistor model's junction term (doc/failures.rst, sections
+7.1 to 7.4), and signoff/pending carries the cost with eleven attempts.
+Looser charge and truncation tolerances stall in runs that do not follow
+the tolerance in order (section 7.5). Scratch runs with parts of the clock
+path replaced by ideal phases place the first hazard at XREF's transistors
+switching at the detected PHD, at a moment that no source marks, and a
+later PHD flip stalls once XREF is slowed; with PHD from ideal phases,
+trtol = 7 would scale CI to about 43 minutes, and only a clock buffer of no
+cost to about 21, scaling the 3521 s of the run of 4ea386e (about 21 and 10
+minutes scaling the 1692 s of the run of 1d16bcc; section 7.6). The Newton
 iterate of a failing step diverges across the whole readout before the
-first invalid root, and the kit's PSP103 model has
-no limiting that ngspice could apply (section 7.6). Weighed part by part at
-trtol = 1, a clock buffer cut to its input pair, with every other stage
-replaced by ideal phases, still takes 74% of the Newton iterations. Scaled
-by that share, make check would take 41 to 50 minutes on the CI times of
-the earlier sessions' machines, but about 21 minutes on the 1692 s of the
-run of 1d16bcc, so whether a redrawn buffer at the kept tolerances could
-reach the aim depends on the machine that the aim is read on (section 7.7).
-The supply current at tt is 0.538 mA
-against the 0.5 mA aimed at.
+first invalid root, and the kit's PSP103 model has no limiting that ngspice
+could apply (section 7.6). Weighed part by part at trtol = 1, a clock
+buffer cut to its input pair, with every other stage replaced by ideal
+phases, still takes 74% of the Newton iterations. Scaled by that share,
+make check would take 41 to 50 minutes on the CI times of the earlier
+sessions' machines, but about 21 minutes on the 1692 s of the run of
+1d16bcc, so whether a redrawn buffer at the kept tolerances could reach the
+aim depends on the machine that the aim is read on (section 7.7). The
+supply current at tt is 0.538 mA against the 0.5 mA aimed at.
 
 The records below were made with make on the circuits, benches and
 options of 815762a (its bench fixture differs from the tree of these runs
