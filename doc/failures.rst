@@ -772,8 +772,8 @@ scratch runs unless a project bench is named.
    and 6,006 rejected points, as before) against 159.1 s at 14:05 UTC: the
    one-core cost moved by 13% and the wall time by half, so that run's
    machine gave more to 8 runs at once than the earlier ones. The run
-   folders of its spec group took about 10,770 s in all, 1347 s over 8
-   cores; their starts followed the order of the specification's rows, so
+   folders of its spec group took about 10,770 s in all, about 1346 s over
+   8 cores; their starts followed the order of the specification's rows, so
    the three startup runs (421 to 470 s) began at 1024 s of the 1496 s.
    Scaling its 1692 s by the shares of the table above gives about 25.3
    minutes with the PH path ideal, 23.9 with both output paths ideal, 21.0

@@ -52,10 +52,10 @@ faults 286 s) and of 2c08b04 (12:11 UTC) in 3600 s (spec 3254 s, faults
 1d16bcc change only documentation, records, the text of the speed row and
 one sentence that tools/sweeps.tcl writes into the linearity sweep record
 (its "|x|" read as an rst substitution). The same work took half the wall
-time in the run of 1d16bcc while the speed bench's one-core time moved
-only from 159.1 s (14:05 UTC) to 138.5 s (16:56 UTC), so most of the
-difference lies in how much each session's machine gave to 8 runs at once;
-why the earlier machines gave less was not found.
+time in the run of 1d16bcc while the speed bench's one-core time (below)
+moved by 13%, so most of the difference lies in how much each session's
+machine gave to 8 runs at once; why the earlier machines gave less was not
+found (doc/failures.rst, section 7.7).
 
 The source column says what was simulated: readout is the whole readout
 with the extracted output core and every other block on its schematic with
